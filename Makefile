@@ -6,7 +6,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bootswitch cdac comparator drivers
+CELLS := bootswitch cdac comparator drivers vcm_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/phomlesar.toml
 MC ?= 40

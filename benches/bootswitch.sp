@@ -45,7 +45,8 @@ xdac topp topn
 + bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + tps vcm vdda 0 cdac
-xcomp topn topp clk cmp_en out vcm vref vdda 0 comparator
+xcomp topn topp clk cmp_en out vdda 0 comparator
+xbias vcm vref vdda 0 vcm_bias
 xdrive dlow dhigh dlow dlow dlow dlow dlow dlow dlow dlow dlow
 + dhigh dlow dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
 + drv_en

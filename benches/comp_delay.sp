@@ -5,7 +5,8 @@ rdda vdda_src VDDA 1
 vref vref_src 0 {vref}
 rref vref_src VREF 1
 
-xdut INP INN CLK EN OUT VCM VREF VDDA 0 comparator
+xdut INP INN CLK EN OUT VDDA 0 comparator
+xbias VCM VREF VDDA 0 vcm_bias
 
 * inputs about the cell's own vcm through 100 ohm into the top plates
 * sign: negative in cycle 0, positive in cycle 1, negative in cycle 2, changed on

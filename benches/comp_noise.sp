@@ -27,7 +27,8 @@ rdda vdda_src VDDA 1
 vref vref_src 0 {vref}
 rref vref_src VREF 1
 
-xdut INP INN CLK EN OUT VCM VREF VDDA 0 comparator
+xdut INP INN CLK EN OUT VDDA 0 comparator
+xbias VCM VREF VDDA 0 vcm_bias
 
 * top plates: 15.4 pF each, held by the open top-plate switches
 rswp VCM topp 10meg

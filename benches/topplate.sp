@@ -27,7 +27,8 @@ xdac topp topn
 + bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom
 + bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom
 + tps vcm vdda 0 cdac
-xcomp topn topp clk cmp_en out vcm vref vdda 0 comparator
+xcomp topn topp clk cmp_en out vdda 0 comparator
+xbias vcm vref vdda 0 vcm_bias
 
 * equal and opposite test currents, so none flows into the VCM node
 itestp 0 topp pwl(0 0 {3*tclk} 0 {3*tclk + 1n} {itest} {5*tclk} {itest} {5*tclk + 1n} 0)

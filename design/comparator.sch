@@ -9,10 +9,8 @@ C {ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=EN}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=OUT}
-C {opin.sym} -300 -200 0 0 {name=p6 lab=VCM}
-C {iopin.sym} -300 -160 0 0 {name=p7 lab=VREF}
-C {iopin.sym} -300 -120 0 0 {name=p8 lab=VDDA}
-C {iopin.sym} -300 -80 0 0 {name=p9 lab=VSSA}
+C {iopin.sym} -300 -200 0 0 {name=p6 lab=VDDA}
+C {iopin.sym} -300 -160 0 0 {name=p7 lab=VSSA}
 T {clock gate} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MENP L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,32 +401,3 @@ C {lab_pin.sym} 4620 30 0 1 {name=l185 lab=VSSA}
 C {lab_pin.sym} 4620 0 0 1 {name=l186 lab=VSSA}
 T {dummy load on qb, equal to the buffer on q,} 4560 -320 0 0 0.2 0.2 {}
 T {so both decisions take the same time} 4560 -300 0 0 0.2 0.2 {}
-T {vcm bias} 600 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 700 0 0 {name=RB L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 670 0 1 {name=l187 lab=VREF}
-C {lab_pin.sym} 600 730 0 1 {name=l188 lab=VCM}
-C {lab_pin.sym} 580 700 0 0 {name=l189 lab=VSSA}
-T {about 4.5 uA from vref} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MREP L=0.15 W=0.7 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l190 lab=VCM}
-C {lab_pin.sym} 780 800 0 0 {name=l191 lab=VCM}
-C {lab_pin.sym} 820 830 0 1 {name=l192 lab=rept}
-C {lab_pin.sym} 820 800 0 1 {name=l193 lab=VSSA}
-T {replica of one input device} 860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MREPT L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l194 lab=rept}
-C {lab_pin.sym} 780 1000 0 0 {name=l195 lab=VDDA}
-C {lab_pin.sym} 820 1030 0 1 {name=l196 lab=VSSA}
-C {lab_pin.sym} 820 1000 0 1 {name=l197 lab=VSSA}
-T {half the tail, gate at vdda as in evaluation} 860 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 770 0 1 {name=l198 lab=VCM}
-C {lab_pin.sym} 1100 830 0 1 {name=l199 lab=VSSA}
-T {1.8 pF holds vcm against the charge that the} 1140 760 0 0 0.2 0.2 {}
-T {top-plate switches inject when they open and close} 1140 780 0 0 0.2 0.2 {}

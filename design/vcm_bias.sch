@@ -1,0 +1,44 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {opin.sym} -300 -200 0 0 {name=p1 lab=VCM}
+C {iopin.sym} -300 -160 0 0 {name=p2 lab=VREF}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDDA}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSSA}
+T {replica bias} 0 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RB L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VREF}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rep}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSSA}
+T {about 4.5 uA from vref} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.15 W=0.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l4 lab=rep}
+C {lab_pin.sym} 180 100 0 0 {name=l5 lab=rep}
+C {lab_pin.sym} 220 130 0 1 {name=l6 lab=rept}
+C {lab_pin.sym} 220 100 0 1 {name=l7 lab=VSSA}
+T {one comparator input device, so the pair runs at its current density} 260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MREPT L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l8 lab=rept}
+C {lab_pin.sym} 180 300 0 0 {name=l9 lab=VDDA}
+C {lab_pin.sym} 220 330 0 1 {name=l10 lab=VSSA}
+C {lab_pin.sym} 220 300 0 1 {name=l11 lab=VSSA}
+T {half the tail, gate at vdda as in evaluation} 260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=RISO L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l12 lab=rep}
+C {lab_pin.sym} 600 30 0 1 {name=l13 lab=VCM}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VSSA}
+T {about 30 kohm: a kick on VCM moves the replica by a linear current,} 640 -80 0 0 0.2 0.2 {}
+T {so the diode does not rectify it into a dc shift} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 70 0 1 {name=l15 lab=VCM}
+C {lab_pin.sym} 900 130 0 1 {name=l16 lab=VSSA}
+T {1.8 pF holds VCM against the turn-off charge of the top-plate switches} 940 60 0 0 0.2 0.2 {}
