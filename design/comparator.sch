@@ -89,7 +89,7 @@ C {lab_pin.sym} 820 0 0 1 {name=l36 lab=VDDA}
 T {weak pull-up on purpose: the tail starts} 760 -120 0 0 0.2 0.2 {}
 T {discharging the nodes while the reset pmos} 760 -100 0 0 0.2 0.2 {}
 T {turn off, which trims the kick above vdda} 760 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB2N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB2N L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,6 +97,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l37 lab=clkc}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSSA}
+T {long pull-down slows the reset edge, which lifts the high latch node above vdda through the cross-coupled gates} 760 260 0 0 0.2 0.2 {}
 C {capa.sym} 1000 200 0 0 {name=CWCLK value=2f}
 C {lab_pin.sym} 1000 170 0 1 {name=l41 lab=clkc}
 C {lab_pin.sym} 1000 230 0 1 {name=l42 lab=VSSA}
