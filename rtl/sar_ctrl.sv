@@ -7,6 +7,7 @@ module sar_ctrl (
   output logic        sample,
   output logic        tps,
   output logic        drv_en,
+  output logic        bps,
   output logic        cmp_en,
   output logic [10:0] dp,
   output logic [10:0] dn,
@@ -85,7 +86,14 @@ module sar_ctrl (
     end
   end
 
-  assign tps = tps_hold || tps_early;
+  // In reset TPS follows the clock, so the doubler recharges every cycle and the
+  // top plates stay on VCM through a reset of any length.
+  assign tps = rst_n ? (tps_hold || tps_early) : clk;
+
+  // BPS shorts the bottom-plate twins in the second half of cycle 31, after the
+  // drivers have turned off. It opens on the edge that raises SAMPLE, and the
+  // bootstrap's own delay keeps the sampling segments off until it has opened.
+  assign bps = tps_early && cycle == LAST_CYCLE;
 
   assign sample = track && !track_cut;
 

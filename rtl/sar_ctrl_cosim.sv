@@ -2,13 +2,14 @@
 
 module sar_ctrl_cosim (
   input  wire [2:0]  from_analog,
-  output wire [25:0] to_core,
+  output wire [26:0] to_core,
   output wire [31:0] to_pins
 );
 
   wire        sample;
   wire        tps;
   wire        drv_en;
+  wire        bps;
   wire        cmp_en;
   wire [10:0] dp;
   wire [10:0] dn;
@@ -24,6 +25,7 @@ module sar_ctrl_cosim (
     .sample(sample),
     .tps(tps),
     .drv_en(drv_en),
+    .bps(bps),
     .cmp_en(cmp_en),
     .dp(dp),
     .dn(dn),
@@ -40,9 +42,9 @@ module sar_ctrl_cosim (
   // pass an inverting bridge, so the operating point sees the reset state.
   // RESET_CORE must match the reset values in sar_ctrl and the bridges in the
   // cosim netlist.
-  localparam logic [25:0] RESET_CORE = {1'b0, 1'b1, 1'b1, 1'b0, 11'b010_0000_0000, 11'b101_1111_1111};
+  localparam logic [26:0] RESET_CORE = {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 11'b010_0000_0000, 11'b101_1111_1111};
 
-  assign to_core = {sample, tps, drv_en, cmp_en, dp, dn} ^ RESET_CORE;
+  assign to_core = {sample, tps, drv_en, bps, cmp_en, dp, dn} ^ RESET_CORE;
   assign to_pins = {dout, dvalid, d_sar, ones};
 
 endmodule

@@ -1,6 +1,6 @@
 * the comparator sees INP = TOPN and INN = TOPP, so OUT = 1 when vdiff is above the DAC level
 
-.subckt phomlesar VINP VINN VREF VDDA VSSA CLK SAMPLE TPS DRV_EN CMP_EN
+.subckt phomlesar VINP VINN VREF VDDA VSSA CLK SAMPLE TPS DRV_EN BPS CMP_EN
 + DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + OUT
@@ -14,7 +14,7 @@ xcomp TOPN TOPP CLK CMP_EN OUT VDDA VSSA comparator
 xbias VCM VREF VDDA VSSA vcm_bias
 xdrive DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
-+ DRV_EN
++ DRV_EN BPS
 + BPP10 BPP9 BPP8 BPP7 BPP6 BPP5 BPP4 BPP3 BPP2 BPP1 BPP0
 + BPN10 BPN9 BPN8 BPN7 BPN6 BPN5 BPN4 BPN3 BPN2 BPN1 BPN0
 + VREF VDDA VSSA drivers

@@ -4,7 +4,7 @@
 + DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 + DVALID
 
-xcore VINP VINN VREF VDDA VSSA CLK SAMPLE TPS DRV_EN CMP_EN
+xcore VINP VINN VREF VDDA VSSA CLK SAMPLE TPS DRV_EN BPS CMP_EN
 + DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + OUT phomlesar
@@ -17,7 +17,7 @@ ain [CLK RST_N OUT] [clk_d rst_n_d comp_d] to_logic
 * signoff replaces $ROOT with the project root. A plain ngspice run keeps the text as it is,
 * so it needs a copy of this file with $ROOT replaced by the path of the checkout.
 actrl [clk_d rst_n_d comp_d]
-+ [sample_d tps_inv drv_en_inv cmp_en_d
++ [sample_d tps_inv drv_en_inv bps_d cmp_en_d
 +  dp10_d dp9_inv dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn10_inv dn9_d dn8_inv dn7_inv dn6_inv dn5_inv dn4_inv dn3_inv dn2_inv dn1_inv dn0_inv
 +  dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
@@ -31,10 +31,10 @@ actrl [clk_d rst_n_d comp_d]
 * reset come out of the controller inverted and pass the inverting bridge, so the operating
 * point already has the reset state. Every bridge feeds its net through 700 ohm, the output
 * resistance of a small logic cell, so the input buffers of the cells see a real driver.
-aout [sample_d cmp_en_d dp10_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d
+aout [sample_d bps_d cmp_en_d dp10_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d
 +  dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
 +  dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d]
-+ [sample_a cmp_en_a dp10_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a
++ [sample_a bps_a cmp_en_a dp10_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a
 +  dout15_a dout14_a dout13_a dout12_a dout11_a dout10_a dout9_a dout8_a
 +  dout7_a dout6_a dout5_a dout4_a dout3_a dout2_a dout1_a dout0_a dvalid_a] to_analog
 ainv [tps_inv drv_en_inv dp9_inv dn10_inv dn8_inv dn7_inv dn6_inv dn5_inv dn4_inv dn3_inv dn2_inv
@@ -48,6 +48,7 @@ ainv [tps_inv drv_en_inv dp9_inv dn10_inv dn8_inv dn7_inv dn6_inv dn5_inv dn4_in
 rsample sample_a SAMPLE 700
 rtps tps_a TPS 700
 rdrv_en drv_en_a DRV_EN 700
+rbps bps_a BPS 700
 rcmp_en cmp_en_a CMP_EN 700
 rdp10 dp10_a DP10 700
 rdp9 dp9_a DP9 700
