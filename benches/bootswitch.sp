@@ -19,15 +19,12 @@ rinp vinp_src vinp 50
 vinn vinn_src 0 {0.7 - vdiff/2}
 rinn vinn_src vinn 50
 
-* controller outputs: four reset cycles with the drivers at mid-scale and TPS following the
-* clock, one cycle with the drivers off, TPS low for its first half and the bottom-plate twins
-* shorted in its second half, then the frame from tframe
+* controller outputs: four reset cycles with the drivers at mid-scale, one cycle with the
+* drivers off, TPS low for its first half and the bottom-plate twins shorted in its second
+* half, then the frame from tframe
 vsample sample_src 0 pwl(0 0 {tframe} 0 {tframe + 1n} {vdd} {tframe + 2.5*tclk} {vdd} {tframe + 2.5*tclk + 1n} 0)
 rsample sample_src sample 50
-vtps tps_src 0 pwl(0 {vdd} {0.5*tclk} {vdd} {0.5*tclk + 1n} 0 {tclk} 0 {tclk + 1n} {vdd}
-+ {1.5*tclk} {vdd} {1.5*tclk + 1n} 0 {2*tclk} 0 {2*tclk + 1n} {vdd}
-+ {2.5*tclk} {vdd} {2.5*tclk + 1n} 0 {3*tclk} 0 {3*tclk + 1n} {vdd}
-+ {3.5*tclk} {vdd} {3.5*tclk + 1n} 0 {4.5*tclk} 0 {4.5*tclk + 1n} {vdd}
+vtps tps_src 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk + 1n} 0 {4.5*tclk} 0 {4.5*tclk + 1n} {vdd}
 + {tframe + 2*tclk} {vdd} {tframe + 2*tclk + 1n} 0)
 rtps tps_src tps 50
 vbps bps_src 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk + 1n} {vdd} {tframe} {vdd} {tframe + 1n} 0)

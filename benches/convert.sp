@@ -1,11 +1,13 @@
-phomlesar convert: the first conversion after reset of one DC input
+phomlesar convert: two conversions of one DC input, the first after reset and the next
 .include ../spice/phomlesar.spice
 .include ../spice/phomlesar_cosim.spice
 
 .param tclk=31.25n
 .param treset={4.5*tclk}
 .param tframe={6*tclk}
-.param tread={tframe + 32.5*tclk}
+
+.csparam tclk_c={tclk}
+.csparam tframe_c={tframe}
 
 * supplies and reference
 vdda vdda_src 0 {vdd}
@@ -28,39 +30,47 @@ rrst rst_src rst_n 50
 
 xdut vinp vinn vref vdda 0 clk rst_n DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 dvalid phomlesar_cosim
 
-.save v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.dsar9) v(xdut.dsar8) v(xdut.dsar7) v(xdut.dsar6) v(xdut.dsar5) v(xdut.dsar4) v(xdut.dsar3) v(xdut.dsar2) v(xdut.dsar1) v(xdut.dsar0) v(xdut.ones4) v(xdut.ones3) v(xdut.ones2) v(xdut.ones1) v(xdut.ones0) v(dvalid) v(vdda_src)
-.tran 0.2n {tframe + 33*tclk}
-.meas tran dout15 find v(dout15) at={tread}
-.meas tran dout14 find v(dout14) at={tread}
-.meas tran dout13 find v(dout13) at={tread}
-.meas tran dout12 find v(dout12) at={tread}
-.meas tran dout11 find v(dout11) at={tread}
-.meas tran dout10 find v(dout10) at={tread}
-.meas tran dout9 find v(dout9) at={tread}
-.meas tran dout8 find v(dout8) at={tread}
-.meas tran dout7 find v(dout7) at={tread}
-.meas tran dout6 find v(dout6) at={tread}
-.meas tran dout5 find v(dout5) at={tread}
-.meas tran dout4 find v(dout4) at={tread}
-.meas tran dout3 find v(dout3) at={tread}
-.meas tran dout2 find v(dout2) at={tread}
-.meas tran dout1 find v(dout1) at={tread}
-.meas tran dout0 find v(dout0) at={tread}
-.meas tran dsar9 find v(xdut.dsar9) at={tread}
-.meas tran dsar8 find v(xdut.dsar8) at={tread}
-.meas tran dsar7 find v(xdut.dsar7) at={tread}
-.meas tran dsar6 find v(xdut.dsar6) at={tread}
-.meas tran dsar5 find v(xdut.dsar5) at={tread}
-.meas tran dsar4 find v(xdut.dsar4) at={tread}
-.meas tran dsar3 find v(xdut.dsar3) at={tread}
-.meas tran dsar2 find v(xdut.dsar2) at={tread}
-.meas tran dsar1 find v(xdut.dsar1) at={tread}
-.meas tran dsar0 find v(xdut.dsar0) at={tread}
-.meas tran ones4 find v(xdut.ones4) at={tread}
-.meas tran ones3 find v(xdut.ones3) at={tread}
-.meas tran ones2 find v(xdut.ones2) at={tread}
-.meas tran ones1 find v(xdut.ones1) at={tread}
-.meas tran ones0 find v(xdut.ones0) at={tread}
-.meas tran dvalid find v(dvalid) at={tread}
-.meas tran vdd_v find v(vdda_src) at={tread}
+.control
+save v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
++ v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)
++ v(xdut.dsar9) v(xdut.dsar8) v(xdut.dsar7) v(xdut.dsar6) v(xdut.dsar5)
++ v(xdut.dsar4) v(xdut.dsar3) v(xdut.dsar2) v(xdut.dsar1) v(xdut.dsar0)
++ v(xdut.ones4) v(xdut.ones3) v(xdut.ones2) v(xdut.ones1) v(xdut.ones0)
++ v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.vcm) v(vdda_src)
+let tstop = tframe_c + 65*tclk_c
+tran 0.2n $&tstop
+
+* results: DOUT and DVALID change on the rising edge after cycle 31
+let tread_first = tframe_c + 32.5*tclk_c
+let tread_second = tread_first + 32*tclk_c
+foreach bit 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+  meas tran first_dout$bit find v(dout$bit) at=$&tread_first
+  meas tran second_dout$bit find v(dout$bit) at=$&tread_second
+end
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  meas tran first_dsar$bit find v(xdut.dsar$bit) at=$&tread_first
+  meas tran second_dsar$bit find v(xdut.dsar$bit) at=$&tread_second
+end
+foreach bit 4 3 2 1 0
+  meas tran first_ones$bit find v(xdut.ones$bit) at=$&tread_first
+  meas tran second_ones$bit find v(xdut.ones$bit) at=$&tread_second
+end
+meas tran first_dvalid find v(dvalid) at=$&tread_first
+meas tran second_dvalid find v(dvalid) at=$&tread_second
+meas tran vdd_v find v(vdda_src) at=$&tread_first
+
+* held common mode against VCM at rest, read after the top-plate switches open at cycle 2 and
+* before SAMPLE falls at 2.5: the segments' turn-off charge then moves the floating bottom
+* plates, and the top plates with them, until the drivers restore the plates at cycle 3
+let thold_first = tframe_c + 2.45*tclk_c
+let thold_second = thold_first + 32*tclk_c
+let held = (v(xdut.xcore.topp) + v(xdut.xcore.topn))/2
+meas tran vcm_rest find v(xdut.xcore.vcm) at=1n
+meas tran held_first find held at=$&thold_first
+meas tran held_second find held at=$&thold_second
+let cm_first_mv = 1e3*(held_first - vcm_rest)
+let cm_second_mv = 1e3*(held_second - vcm_rest)
+let held_cm_mv = max(abs(cm_first_mv), abs(cm_second_mv))
+print cm_first_mv cm_second_mv held_cm_mv
+.endc
 .end

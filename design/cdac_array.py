@@ -26,9 +26,9 @@ def note(x, y, text, size=0.2):
     lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
-def mos(kind, name, x, y, w, nf, d, g, s, b):
-    model = f"{kind}fet_g5v0d10v5"
-    lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L=0.5 W={w:g} nf={nf} mult=1\n"
+def mos(kind, name, x, y, w, nf, d, g, s, b, model=None, length=0.5):
+    model = model or f"{kind}fet_g5v0d10v5"
+    lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length:g} W={w:g} nf={nf} mult=1\n"
                  f"{JUNCTIONS} model={model} spiceprefix=X}}")
     top, bottom = (d, s) if kind == "n" else (s, d)
     label(x + 20, y - 30, top)
@@ -57,7 +57,7 @@ def ports():
 
 
 def drive():
-    note(-400, -900, "top-plate switches and drive: every device thick oxide, since TG reaches 2 VDDA", 0.3)
+    note(-400, -900, "top-plate switches and drive: thick oxide wherever TG, at up to 2 VDDA, reaches", 0.3)
     note(-400, -860, "a static VDDA gate leaves Vgs = 0.72 V at ss, 1.62 V, -40 C with VCM at 0.9 V, "
          "so TG is doubled to about 1.8 VDDA")
     note(-400, -830, "TG is only boosted after TPS has been low once: the controller holds TPS low "
@@ -87,12 +87,19 @@ def drive():
     mos("n", "MG", 600, -200, 8, 1, "TG", "TN2", "VSSA", "VSSA")
 
     note(860, -300, "one gate line for both switches, so their charge injection is common mode")
-    note(860, -270, "48 um: 100 ohm at ss, 125 C with VCM at 0.8 V, 25 fF off-state load on each top plate")
-    mos("n", "MTP", 900, -200, 48, 8, "TOPP", "TG", "VCM", "VSSA")
-    mos("n", "MTN", 1200, -200, 48, 8, "TOPN", "TG", "VCM", "VSSA")
+    note(860, -270, "24 um: under 100 ohm at ss, 125 C with the short, and half the turn-off charge of 48 um")
+    mos("n", "MTP", 900, -200, 24, 4, "TOPP", "TG", "VCM", "VSSA")
+    mos("n", "MTN", 1200, -200, 24, 4, "TOPN", "TG", "VCM", "VSSA")
     note(860, -60, "top plates shorted while tracking: the differential kick when the bottom plates "
          "start tracking sees half this switch in parallel with MTP and MTN")
-    mos("n", "MTS", 900, 0, 48, 8, "TOPP", "TG", "TOPN", "VSSA")
+    mos("n", "MTS", 900, 0, 24, 4, "TOPP", "TG", "TOPN", "VSSA")
+
+    note(860, 130, "keepers hold the top plates on VCM while TPS is high and TG is not boosted, as in reset "
+         "and at the operating point; low threshold, since VCM + Vt of a thick device exceeds VDDA at ss, -40 C")
+    note(860, 160, "gate at VDDA at most and plates between 0 and VREF, so thin oxide stays within 1.98 V; "
+         "L = 1 keeps their off leakage under 0.1 nA at ff, 125 C")
+    mos("n", "MKP", 900, 300, 0.5, 1, "TOPP", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
+    mos("n", "MKN", 1200, 300, 0.5, 1, "TOPN", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
 
     note(1460, -130, "top-plate route over the array to the comparator")
     capacitor("CWTP", 1500, -200, "TOPP", "VSSA", "30f")

@@ -86,9 +86,7 @@ module sar_ctrl (
     end
   end
 
-  // In reset TPS follows the clock, so the doubler recharges every cycle and the
-  // top plates stay on VCM through a reset of any length.
-  assign tps = rst_n ? (tps_hold || tps_early) : clk;
+  assign tps = tps_hold || tps_early;
 
   // BPS shorts the bottom-plate twins in the second half of cycle 31, after the
   // drivers have turned off. It opens on the edge that raises SAMPLE, and the
