@@ -5,7 +5,7 @@ import re
 import sys
 
 from phomlesar import codes
-from phomlesar.convert_post import RESULT_NAMES
+from phomlesar.convert_post import FRAMES, RESULT_NAMES
 from phomlesar.codes import ReadError
 
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_vdiff_(?P<vdiff>[-+0-9.eE]+)$")
@@ -38,10 +38,12 @@ def read_runs(bench_folder):
 
 
 def format_table(rows):
-    lines = ["corner   vdiff (V)      D   k          X      ideal  error (LSB)"]
+    lines = ["corner   vdiff (V)  frame      D   k          X      ideal  error (LSB)"]
     for corner, vdiff, figures in rows:
-        lines.append(f"{corner:8s} {vdiff:9.4f} {figures['code_d']:6.0f} {figures['ones_k']:3.0f} "
-                     f"{figures['code_x']:10.4f} {figures['code_ideal']:10.4f} {figures['code_err_lsb']:12.4f}")
+        for frame in FRAMES:
+            lines.append(f"{corner:8s} {vdiff:9.4f}  {frame:6s} {figures['code_d_' + frame]:6.0f} "
+                         f"{figures['ones_k_' + frame]:3.0f} {figures['code_x_' + frame]:10.4f} "
+                         f"{figures['code_ideal']:10.4f} {figures['code_err_' + frame]:12.4f}")
     return "\n".join(lines)
 
 
