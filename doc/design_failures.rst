@@ -32,6 +32,17 @@ output node to 1.98 V at every corner. It is open at ff_cold and ff_hot with 2.1
 latch outputs also reach 2.08 V there. VDDA is itself 1.98 V at those corners, so any overshoot of
 a logic node exceeds the limit.
 
+The peak comes at the reset edge. CLKC falls in about 60 ps, the low latch node is pulled up
+through its reset PMOS, and the rising edge reaches the high node through the gate-drain
+capacitance of three devices (M3, M5 and M6) before its own reset PMOS can hold it. The second
+attempt lengthens the CLKC pull-down MB2N from 0.15 to 1 um, which slows the reset edge. In the
+``comp_delay`` bench at ff_cold the latch peak fell from 2.145 to 2.117 V, and the decision time
+at ss_cold rose from 3.28 to 3.39 ns. Longer reset PMOS (L = 0.3 and 0.5 um) and slower
+isolation inverters were also tried and gave 2.13 to 2.16 V, so they were not kept. Any CMOS node
+whose input rises while the node sits at VDDA is lifted by the Miller charge of that input, so at
+a 1.98 V supply the row can only be met if that charge is small against the node's load. The
+third attempt is the drawn layout, whose extracted wiring loads every node.
+
 Controller output wider than 32 bits in d_cosim
 -----------------------------------------------
 
@@ -107,9 +118,13 @@ Three changes were tried, with the ``bootswitch`` bench at every corner:
    kick sees a third of the resistance: 1.82 to 1.94 V at tt, ss_hot and both fast corners,
    2.27 V at ss_cold. Kept.
 
-The row stays open at ss_cold. The remaining candidates are thick-oxide output stages in the
-drivers, which cost about four times the width, or holding the bottom plates with the drivers
-until the sampling gates are up.
+The three attempts treated the stress, not its cause. The bottom plates float in the cycle
+with the drivers off and follow the top plates when tracking starts, until a driver's output
+junction clamps them at VREF plus a diode drop. The fourth attempt removes the floating plates:
+in the second half of that cycle BPS shorts each P plate to its N twin through a CMOS switch in
+``drivers``, so every pair starts tracking from about VREF/2 and the two sides move by plus and
+minus vdiff/2. The ``bootswitch`` bench at tt and ss_cold then gave 1.54 V at most, and the
+tracking error at ss_cold fell from 0.021 to 0.010 LSB.
 
 Time reversal between ngspice and Icarus
 ----------------------------------------
@@ -120,3 +135,32 @@ by 6 to 90 ps after Icarus had already advanced, and the shim reports any step b
 one Icarus tick, which was 1 ps. The controller has no delays of its own, so its time precision
 is now 100 ps. Four of the failed runs, at ss_cold and ff_cold, then ran with no such message and
 the same codes.
+
+Top plates off VCM at the operating point
+-----------------------------------------
+
+With the bottom-plate twins shorted the held common mode was 1 to 2 mV at tt, but 107 mV below
+VCM at rest at ss_cold (``convert`` at vdiff = 1.3024 V). At the operating point TPS is high but
+TG has never been boosted, so it sits at VDDA less a PMOS threshold (1.2 V at ss_cold), which
+leaves the thick-oxide switches off with VCM at 0.84 V. The top plates settled at 0.70 V. When
+the doubler first boosted TG, 30.8 pF of top plates shared their charge with the 1.8 pF of VCM
+decoupling, and VCM needed microseconds to recover. Letting TPS follow the clock in reset, so the
+doubler recharged every cycle, made it worse at tt, because every TPS fall pulled VCM down by 60
+to 90 mV through the switches' channel charge.
+
+Two low-threshold keepers (0.5/1 um, gate on the buffered TPS) now hold each top plate on VCM
+whenever TPS is high, so the operating point is the settled reset state, and TPS stays high
+through reset. The top-plate switches were narrowed from 48 to 24 um, which halves their
+turn-off charge, and their resistance is 83 ohm at ss_hot (``topplate`` bench). The held common
+mode is then 0.78 mV at tt and 0.42 mV at ss_cold at vdiff = 1.3024 V, and 0.55 mV at ss_cold
+at vdiff = -0.9018 V.
+
+Held common mode read after SAMPLE fell
+---------------------------------------
+
+The first version of the held common-mode figure was read just before the drivers switch at
+cycle 3 and gave -250 mV at tt. Between cycles 2.5 and 3 the bottom plates float, and the
+sampling segments' turn-off charge moves them and the top plates with them. The drivers restore
+the bottom plates at cycle 3 and the top plates' charge, held since cycle 2, is unchanged, so the
+conversion does not see it. The figure is now read at cycle 2.45, after the top-plate switches
+have opened and before SAMPLE falls.
