@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootswitch cdac comparator drivers vcm_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/phomlesar.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC ?= 40
 
 .PHONY: all typ corners layout model datasheet test netlist venv clean
@@ -43,16 +44,42 @@ typ: venv netlist rtl
 	python3 -m phomlesar.typ_table build/typ/spec/convert || status=1; \
 	exit $$status
 
+# eight DC levels at every corner, then MC mismatch samples of the comparator and the CDAC at typical
 corners: venv netlist rtl
-	signoff sim $(CONFIG) convert --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-	@echo "corners: the mismatch runs of the CDAC and the comparator are not built yet (signoff/pending)"; exit 1
+	status=0; \
+	signoff sim $(CONFIG) convert --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/corners/convert || status=1; \
+	signoff sim $(CONFIG) comp_offset --samples $(MC) --out build/corners/comp_offset || status=1; \
+	signoff sim $(CONFIG) cdac_mm --samples $(MC) --out build/corners/cdac_mm || status=1; \
+	exit $$status
 
-layout model datasheet:
+# drawn comparator: layout, its sign-off, the comparator benches on the extracted core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/comparator.mag
+
+$(LAYOUT): layout/comparator.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ && test -s build/layout/comparator.gds
+
+layout: netlist $(LAYOUT)
+	status=0; \
+	signoff run signoff/comparator.toml || status=1; \
+	signoff sim $(CONFIG) comp_noise comp_delay --corner tt --out build/layout/sim || status=1; \
+	exit $$status
+
+doc/comparator_layout.png: layout/comparator_png.py $(LAYOUT)
+	klayout -zz -r $< -rd gds=build/layout/comparator.gds -rd png=$@
+
+model datasheet:
 	@echo "$@: not built yet (signoff/pending)"; exit 1
 
-test: venv netlist rtl
+# every configuration in signoff/ is run, even after one has failed
+test: venv netlist rtl $(LAYOUT)
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -46,6 +46,10 @@ ren en_src EN 200
 
 cout OUT 0 10f
 
+* the extracted netlist lists the mirrored devices' source and drain the other way round,
+* and its operating point then falls into a latched state unless it starts near the balance
+.nodeset v(xdut.ln)=1 v(xdut.lp)=1 v(xdut.dip)=0.5 v(xdut.din)=0.5
+
 .control
 op
 let vbal = (v(xdut.ln) + v(xdut.lp))/2

@@ -54,7 +54,7 @@ foreach frame 1 2 3 4 5 6
   let code_$frame = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0
     meas tran bit_$bit find v(xdut.dsar$bit) at=$&tread
-    let code_$frame = code_$frame + 2^$bit*(bit_$bit > vhalf)
+    let code_$frame = code_$frame + 2^$bit*(bit_$bit gt vhalf)
   end
   print cm_mv_$frame code_$frame valid_$frame
   let worst_cm_mv = max(worst_cm_mv, abs(cm_mv_$frame))

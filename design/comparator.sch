@@ -98,10 +98,6 @@ C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSSA}
 T {long pull-down slows the reset edge, which lifts the high latch node above vdda through the cross-coupled gates} 760 260 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=CWCLK value=2f}
-C {lab_pin.sym} 1000 170 0 1 {name=l41 lab=clkc}
-C {lab_pin.sym} 1000 230 0 1 {name=l42 lab=VSSA}
-T {clkc wire to the tail and four reset gates} 1030 190 0 0 0.2 0.2 {}
 T {strongarm latch} 1200 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,27 +193,6 @@ C {lab_pin.sym} 1620 470 0 1 {name=l83 lab=tail}
 C {lab_pin.sym} 1580 500 0 0 {name=l84 lab=clkc}
 C {lab_pin.sym} 1620 530 0 1 {name=l85 lab=VSSA}
 C {lab_pin.sym} 1620 500 0 1 {name=l86 lab=VSSA}
-C {capa.sym} 2200 -200 0 0 {name=CWLN value=0.5f}
-C {lab_pin.sym} 2200 -230 0 1 {name=l87 lab=ln}
-C {lab_pin.sym} 2200 -170 0 1 {name=l88 lab=VSSA}
-C {capa.sym} 2300 -200 0 0 {name=CWLP value=0.5f}
-C {lab_pin.sym} 2300 -230 0 1 {name=l89 lab=lp}
-C {lab_pin.sym} 2300 -170 0 1 {name=l90 lab=VSSA}
-T {ln, lp cross wires and taps} 2180 -280 0 0 0.2 0.2 {}
-C {capa.sym} 2200 100 0 0 {name=CWDP value=0.3f}
-C {lab_pin.sym} 2200 70 0 1 {name=l91 lab=dip}
-C {lab_pin.sym} 2200 130 0 1 {name=l92 lab=VSSA}
-C {capa.sym} 2300 100 0 0 {name=CWDN value=0.3f}
-C {lab_pin.sym} 2300 70 0 1 {name=l93 lab=din}
-C {lab_pin.sym} 2300 130 0 1 {name=l94 lab=VSSA}
-T {dip, din stubs} 2180 20 0 0 0.2 0.2 {}
-C {capa.sym} 1200 400 0 0 {name=CWIP value=0.5f}
-C {lab_pin.sym} 1200 370 0 1 {name=l95 lab=INP}
-C {lab_pin.sym} 1200 430 0 1 {name=l96 lab=VSSA}
-C {capa.sym} 2000 400 0 0 {name=CWIN value=0.5f}
-C {lab_pin.sym} 2000 370 0 1 {name=l97 lab=INN}
-C {lab_pin.sym} 2000 430 0 1 {name=l98 lab=VSSA}
-T {input gate wires} 1180 460 0 0 0.2 0.2 {}
 T {isolation inverters} 2600 -400 0 0 0.3 0.3 {}
 T {equal loads on ln and lp whatever the latch holds,} 2560 -360 0 0 0.2 0.2 {}
 T {so the last decision does not bias the next one} 2560 -340 0 0 0.2 0.2 {}

@@ -1,0 +1,29 @@
+# plot of the drawn comparator for the documentation; run as
+#   klayout -zz -r layout/comparator_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
+
+import os
+
+import pya
+
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+shown = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3"}
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+
+# only the drawing layers, not implants, markers or labels
+item = view.begin_layers()
+while not item.at_end():
+    props = item.current()
+    layer, _, purpose = (props.name or ".").split()[0].partition(".")
+    props.visible = layer in shown and purpose == "drawing"
+    view.set_layer_properties(item, props)
+    item.next()
+
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 640, 760)
