@@ -55,6 +55,7 @@ corners: venv netlist rtl
 # drawn comparator: layout, its sign-off, the comparator benches on the extracted core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/comparator.mag
+LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
 
 $(LAYOUT): layout/comparator.tcl
 	@mkdir -p build/layout
@@ -62,7 +63,13 @@ $(LAYOUT): layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ && test -s build/layout/comparator.gds
 
-layout: netlist $(LAYOUT)
+build/layout/vcm_bias.mag: layout/vcm_bias.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/vcm_bias.mag build/layout/vcm_bias.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ && test -s build/layout/vcm_bias.gds
+
+layout: netlist $(LAYOUTS)
 	status=0; \
 	signoff run signoff/comparator.toml || status=1; \
 	signoff sim $(CONFIG) comp_noise comp_delay --corner tt --out build/layout/sim || status=1; \
@@ -75,7 +82,7 @@ model datasheet:
 	@echo "$@: not built yet (signoff/pending)"; exit 1
 
 # every configuration in signoff/ is run, even after one has failed
-test: venv netlist rtl $(LAYOUT)
+test: venv netlist rtl $(LAYOUTS)
 	python3 -m pytest -q tests
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \

@@ -9,17 +9,34 @@ C {iopin.sym} -300 -160 0 0 {name=p2 lab=VREF}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDDA}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSSA}
 T {replica bias} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RB L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VREF}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rep}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RB1 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1_1 lab=VREF}
+C {lab_pin.sym} 0 30 0 1 {name=l2_1 lab=segment1}
+C {lab_pin.sym} -20 0 0 0 {name=l3_1 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=RB2 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 50 0 1 {name=l1_2 lab=segment1}
+C {lab_pin.sym} 0 110 0 1 {name=l2_2 lab=segment2}
+C {lab_pin.sym} -20 80 0 0 {name=l3_2 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 160 0 0 {name=RB3 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 130 0 1 {name=l1_3 lab=segment2}
+C {lab_pin.sym} 0 190 0 1 {name=l2_3 lab=segment3}
+C {lab_pin.sym} -20 160 0 0 {name=l3_3 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 240 0 0 {name=RB4 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 210 0 1 {name=l1_4 lab=segment3}
+C {lab_pin.sym} 0 270 0 1 {name=l2_4 lab=segment4}
+C {lab_pin.sym} -20 240 0 0 {name=l3_4 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RB5 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 290 0 1 {name=l1_5 lab=segment4}
+C {lab_pin.sym} 0 350 0 1 {name=l2_5 lab=VCM}
+C {lab_pin.sym} -20 320 0 0 {name=l3_5 lab=VSSA}
 T {about 4.5 uA from vref} 40 -60 0 0 0.2 0.2 {}
+T {140 um in five segments, each shortened for the extra heads} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.15 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l4 lab=rep}
-C {lab_pin.sym} 180 100 0 0 {name=l5 lab=rep}
+C {lab_pin.sym} 220 70 0 1 {name=l4 lab=VCM}
+C {lab_pin.sym} 180 100 0 0 {name=l5 lab=VCM}
 C {lab_pin.sym} 220 130 0 1 {name=l6 lab=rept}
 C {lab_pin.sym} 220 100 0 1 {name=l7 lab=VSSA}
 T {one comparator input device, so the pair runs at its current density} 260 60 0 0 0.2 0.2 {}
@@ -32,13 +49,8 @@ C {lab_pin.sym} 180 300 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 220 330 0 1 {name=l10 lab=VSSA}
 C {lab_pin.sym} 220 300 0 1 {name=l11 lab=VSSA}
 T {half the tail, gate at vdda as in evaluation} 260 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=RISO L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l12 lab=rep}
-C {lab_pin.sym} 600 30 0 1 {name=l13 lab=VCM}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VSSA}
-T {about 30 kohm: a kick on VCM moves the replica by a linear current,} 640 -80 0 0 0.2 0.2 {}
-T {so the diode does not rectify it into a dc shift} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CV model=cap_mim_m3_1 W=52 L=52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 1 {name=l15 lab=VCM}
 C {lab_pin.sym} 900 130 0 1 {name=l16 lab=VSSA}
-T {1.8 pF holds VCM against the turn-off charge of the top-plate switches} 940 60 0 0 0.2 0.2 {}
+T {5.4 pF, a sixth of the top plates: each time TPS rises the plates share their common-mode error with it,} 940 60 0 0 0.2 0.2 {}
+T {so the error does not build up over frames, which the replica alone (about 17 kohm) would allow} 940 80 0 0 0.2 0.2 {}
