@@ -1,4 +1,4 @@
-phomlesar steady: six conversions of one DC input in a row, the held common mode and code of each
+phomlesar steady: twelve conversions of one DC input in a row, the held common mode and code of each
 .include ../spice/phomlesar.spice
 .include ../spice/phomlesar_cosim.spice
 
@@ -35,7 +35,7 @@ xdut vinp vinn vref vdda 0 clk rst_n DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 D
 save v(dvalid) v(xdut.dsar9) v(xdut.dsar8) v(xdut.dsar7) v(xdut.dsar6) v(xdut.dsar5)
 + v(xdut.dsar4) v(xdut.dsar3) v(xdut.dsar2) v(xdut.dsar1) v(xdut.dsar0)
 + v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.vcm)
-let tstop = tframe_c + 193*tclk_c
+let tstop = tframe_c + 385*tclk_c
 tran 0.2n $&tstop
 
 let held = (v(xdut.xcore.topp) + v(xdut.xcore.topn))/2
@@ -45,7 +45,7 @@ let worst_cm_mv = 0
 let code_spread = 0
 
 * held common mode at cycle 2.45 and the SAR code after DVALID, frame by frame
-foreach frame 1 2 3 4 5 6
+foreach frame 1 2 3 4 5 6 7 8 9 10 11 12
   let thold = tframe_c + (32*($frame - 1) + 2.45)*tclk_c
   let tread = tframe_c + (32*$frame + 0.5)*tclk_c
   meas tran held_$frame find held at=$&thold

@@ -49,8 +49,17 @@ C {lab_pin.sym} 180 300 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 220 330 0 1 {name=l10 lab=VSSA}
 C {lab_pin.sym} 220 300 0 1 {name=l11 lab=VSSA}
 T {half the tail, gate at vdda as in evaluation} 260 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CV model=cap_mim_m3_1 W=52 L=52 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CV1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 1 {name=l15 lab=VCM}
 C {lab_pin.sym} 900 130 0 1 {name=l16 lab=VSSA}
-T {5.4 pF, a sixth of the top plates: each time TPS rises the plates share their common-mode error with it,} 940 60 0 0 0.2 0.2 {}
-T {so the error does not build up over frames, which the replica alone (about 17 kohm) would allow} 940 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=CV2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l17 lab=VCM}
+C {lab_pin.sym} 1020 130 0 1 {name=l18 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 100 0 0 {name=CV3 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 70 0 1 {name=l19 lab=VCM}
+C {lab_pin.sym} 1140 130 0 1 {name=l20 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 100 0 0 {name=CV4 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 70 0 1 {name=l21 lab=VCM}
+C {lab_pin.sym} 1260 130 0 1 {name=l22 lab=VSSA}
+T {5.4 pF in four plates (a MIM side stays under 40 um), a sixth of the top plates: each time TPS rises} 900 20 0 0 0.2 0.2 {}
+T {the plates share their common-mode error with it, so the error does not build up over frames} 900 40 0 0 0.2 0.2 {}

@@ -164,3 +164,20 @@ sampling segments' turn-off charge moves them and the top plates with them. The 
 the bottom plates at cycle 3 and the top plates' charge, held since cycle 2, is unchanged, so the
 conversion does not see it. The figure is now read at cycle 2.45, after the top-plate switches
 have opened and before SAMPLE falls.
+
+Held common mode building up over frames
+----------------------------------------
+
+Two frames showed a held common mode within 2.5 mV of VCM at rest, but six frames in a row at
+vdiff = 1.3024 V (``steady`` deck, outside CI) showed it creeping by about 1.3 mV a frame at
+tt and 1.6 mV at ff_hot, each step 0.89 times the last, towards about 12 mV. The top plates meet
+VCM only while TPS is high, about 78 ns a frame, and VCM then came through the replica and the
+30 kohm isolation resistor, about 47 kohm for 32.6 pF, so each frame corrected only a tenth of
+their common-mode error. The isolation resistor also shifted the balance of the charge that
+each frame leaves, so the error built up instead of averaging out.
+
+The isolation resistor was removed, which leaves the replica's own 17 kohm, and the VCM
+decoupling grew from 1.8 to 5.4 pF (four 26 um plates), so the top plates share their error
+with a sixth of their own capacitance each time they reconnect. Six frames in a row then gave
+-1.32 to 0.37 mV at tt, -1.06 to -0.67 mV at ss_cold and -2.86 to -0.90 mV at ff_hot, each
+step about 0.75 times the last, settling within 1 mV of VCM at rest.
