@@ -9,28 +9,28 @@ C {iopin.sym} -300 -160 0 0 {name=p2 lab=VREF}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDDA}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSSA}
 T {replica bias} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RB1 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RB1 L=16.34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1_1 lab=VREF}
 C {lab_pin.sym} 0 30 0 1 {name=l2_1 lab=segment1}
 C {lab_pin.sym} -20 0 0 0 {name=l3_1 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=RB2 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=RB2 L=16.34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 0 1 {name=l1_2 lab=segment1}
 C {lab_pin.sym} 0 110 0 1 {name=l2_2 lab=segment2}
 C {lab_pin.sym} -20 80 0 0 {name=l3_2 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 160 0 0 {name=RB3 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 160 0 0 {name=RB3 L=16.34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 130 0 1 {name=l1_3 lab=segment2}
 C {lab_pin.sym} 0 190 0 1 {name=l2_3 lab=segment3}
 C {lab_pin.sym} -20 160 0 0 {name=l3_3 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 240 0 0 {name=RB4 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 240 0 0 {name=RB4 L=16.34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 210 0 1 {name=l1_4 lab=segment3}
 C {lab_pin.sym} 0 270 0 1 {name=l2_4 lab=segment4}
 C {lab_pin.sym} -20 240 0 0 {name=l3_4 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RB5 L=27.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RB5 L=16.34 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 1 {name=l1_5 lab=segment4}
 C {lab_pin.sym} 0 350 0 1 {name=l2_5 lab=VCM}
 C {lab_pin.sym} -20 320 0 0 {name=l3_5 lab=VSSA}
-T {about 4.5 uA from vref} 40 -60 0 0 0.2 0.2 {}
-T {140 um in five segments, each shortened for the extra heads} 40 -90 0 0 0.2 0.2 {}
+T {about 7 uA from vref: the pair's overdrive keeps sigma at or above 0.8 mV at ss, -40 C} 40 -60 0 0 0.2 0.2 {}
+T {84 um in five segments, each shortened for the extra heads} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.15 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

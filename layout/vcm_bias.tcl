@@ -139,13 +139,15 @@ vwire metal3 0 [expr {-$ycap - 1.66}] [expr {$ycap + 1.66}] [expr {2 * ($half - 
 hwire metal4 0 -$xtopplate $xtopplate [expr {2 * ($half + 0.195)}]
 vwire metal4 0 -$ytopplate $ytopplate [expr {2 * ($half + 0.195)}]
 
-# the five segments of rb stand beside the block, level with its top, and the
-# two devices and the vssa rail below them
+# the five segments of rb stand beside the block, their lower ends at a fixed
+# height, and the two devices and the vssa rail below them
+set length 16.34
+set reach [expr {$length / 2.0}]
 set xrb [expr {$xcap + 3.32}]
-set yrb [expr {$ycap - 16.325}]
+set yrb [expr {$ycap - 29.94 + $reach}]
 set pitch 0.83
 
-passive RB res_high_po_0p35 $xrb $yrb 0 w 0.35 l 27.23 nx 5 guard 1
+passive RB res_high_po_0p35 $xrb $yrb 0 w 0.35 l $length nx 5 guard 1
 
 foreach i {1 2 3 4 5} {
     set xs($i) [expr {$xrb + ($i - 3) * $pitch}]
@@ -160,8 +162,8 @@ set tab 3.2
 
 # the diode's drain sits straight below rb's last segment; it is drawn as the
 # comparator's input devices, whose threshold vcm follows
-set yt [expr {$yrb - 18.0}]
-set yr [expr {$yrb - 19.3}]
+set yt [expr {$yrb - $reach - 4.385}]
+set yr [expr {$yrb - $reach - 5.685}]
 set xrep [expr {$xs(1) + 0.22}]
 set xrept [expr {$xrep + 1.1}]
 set xright [expr {$xrb + 2.69}]
@@ -172,11 +174,11 @@ device MREPT nfet_01v8 0.42 0.15 $xrept $yt 1 0
 rail [expr {$xcap + 0.37}] $xright $yr
 
 # lower side of the guard ring and rb's heads, as the generator draws them
-set yring [expr {$yrb - 16.26}]
-set yheadlow [expr {$yrb + 13.56}]
-set yheadhigh [expr {$yrb + 15.665}]
-set yup [expr {$yrb + 14.6}]
-set ydown [expr {$yrb - 14.6}]
+set yring [expr {$yrb - $reach - 2.645}]
+set yheadlow [expr {$yrb + $reach - 0.055}]
+set yheadhigh [expr {$yrb + $reach + 2.05}]
+set yup [expr {$yrb + $reach + 0.985}]
+set ydown [expr {$yrb - $reach - 0.985}]
 
 # rb in series: segment heads joined alternately at the top and at the bottom
 hwire metal1 $yup [expr {$xs(1) - 0.125}] [expr {$xs(2) + 0.125}] 0.3
@@ -227,7 +229,7 @@ proc tag {name layer x y} {
 }
 
 set index 0
-foreach {name layer x y} [list VCM metal2 $xs(1) $ydown VREF metal1 $xs(5) [expr {$yrb + 15.3}] \
+foreach {name layer x y} [list VCM metal2 $xs(1) $ydown VREF metal1 $xs(5) [expr {$yrb + $reach + 1.685}] \
         VDDA metal2 [expr {$xright - 0.1}] $ygate VSSA metal1 [expr {$xright - 0.1}] $yr] {
     tag $name $layer $x $y
     port make [incr index]
