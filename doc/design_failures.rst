@@ -181,3 +181,58 @@ decoupling grew from 1.8 to 5.4 pF (four 26 um plates), so the top plates share 
 with a sixth of their own capacitance each time they reconnect. Six frames in a row then gave
 -1.32 to 0.37 mV at tt, -1.06 to -0.67 mV at ss_cold and -2.86 to -0.90 mV at ff_hot, each
 step about 0.75 times the last, settling within 1 mV of VCM at rest.
+
+Comparator layout
+-----------------
+
+The drawn comparator met DRC and LVS only after these slips were mended, each found by
+``signoff extract signoff/comparator.toml comparator``:
+
+- The clock-gate columns started at a fixed height inside the 0.84 um PMOS pads, which shorted
+  CLK to VDDA. Each column now starts at its own device's gate contact.
+- The qb stub was copied from q's mirror image, but qb lands on a lower track, so qb was open.
+  Each side has its own stub.
+- Via enclosures at the input-pair gates sat 0.115 um from the drain pads, and notches beside
+  the tail strap and the q bridge broke the metal1 spacing in both decks. The enclosures are laid
+  along x there, and the bridges are widened.
+- The first placement put about 4 fF of wiring on ln and lp against the 0.5 fF estimate. The
+  decision time at tt went from 2.18 to 4.24 ns, and the noise at ss_cold fell to 0.698 mV, under
+  the 0.7 mV floor. CLKC now runs above the PMOS row, the isolation inverters sit beside the latch
+  pair, and the gate columns are narrower.
+- ln and lp first ran on different tracks, so their couplings to CLKC (0.30 against 0.19 fF) and
+  to the isolation inverters differed. LVS still matched, but the offset was about 3 mV and OUT
+  stopped toggling at 1.4 mV of overdrive. The long runs are now mirror images, and the offset of
+  the extracted core is -0.17 mV.
+
+The extracted netlist lists the mirrored devices' source and drain the other way round from the
+schematic, and the ``comp_noise`` operating point then fell into a latched state at ss_hot,
+ff_cold and ff_hot, which printed sigma of 1.9 to 2.9 V. The deck now sets a nodeset at the
+latch's balance point.
+
+Comparator sign-off with an undrawn bias cell
+---------------------------------------------
+
+The comparator's own configuration ended in SIGNOFF FAIL with the core clean, because its delay
+bench also simulates ``vcm_bias``, which had no layout, so the row was only met on the
+schematic. ``vcm_bias`` is now drawn as its own cell (layout/vcm_bias.tcl), and both cells pass
+DRC and LVS. The kit's other KLayout deck (sky130A.lydrc) flagged a MIM plate over 40 um on a
+side, so the 5.4 pF decoupling is four plates of 26 um, and it flagged the narrow metal3 and
+metal4 straps leaving those plates, which now leave as 3.2 um tabs.
+
+Comparator noise under the design floor at ss_cold
+--------------------------------------------------
+
+On the extracted core the comparator noise was 0.737 mV at ss_cold (``comp_noise``), inside the
+0.7 to 1.5 mV window but under the 0.8 mV that the low-frequency noise budget needs. The wiring
+on the latch nodes lengthens integration, and at -40 C the input pair's overdrive was the
+smallest. The replica's bias current was raised from 4.5 to about 7 uA (RB from 140 to 84 um),
+which lifts VCM by 35 to 45 mV and the pair's overdrive with it. With the extracted comparator
+sigma is then 0.86 (tt), 0.93 (ss_cold), 0.99 (ss_hot), 0.83 (ff_cold) and 0.99 mV (ff_hot), a
+spread of 1.2:1, for about 4 uW more from VREF.
+
+Power-up bench still settling at the end of its run
+----------------------------------------------------
+
+The first power-up runs ended at 12 us, and at the slow corners the top plates still moved by
+1.5 to 2 mV over the last 3 us, so the deck stopped without a figure, as it must. The run is now
+16 us long and the settling check looks at its last 4 us.

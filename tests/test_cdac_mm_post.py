@@ -45,8 +45,8 @@ def test_ideal_weights_are_linear(parasitic):
 
 def test_one_unit_more_on_the_p_msb():
     # by hand: the mid-scale trial leaves VREF*(513/1025 - 1/2) = VREF/2050 between the sides,
-    # 1024/4100 = 0.2498 LSB; the code under it widens by 1/1025 against an average step of
-    # 1/1025 + 1/1024, so DNL = 0.4990, and INL peaks at half of that jump
+    # which is 1024/4100 = 0.2498 LSB. Code 511 widens by 1/1025 against an average step of
+    # 1/1025 + 1/1024, so DNL = 0.4990, and INL peaks at half of that jump.
     figures = cdac_mm_post.linearity(*steps(p_units=changed(9, 1)), VREF)
     assert figures["offset_lsb"] == pytest.approx(0.2498, abs=1e-4)
     assert figures["dnl_lsb"] == pytest.approx(0.4990, abs=1e-4)
