@@ -41,7 +41,10 @@ at ss_cold rose from 3.28 to 3.39 ns. Longer reset PMOS (L = 0.3 and 0.5 um) and
 isolation inverters were also tried and gave 2.13 to 2.16 V, so they were not kept. Any CMOS node
 whose input rises while the node sits at VDDA is lifted by the Miller charge of that input, so at
 a 1.98 V supply the row can only be met if that charge is small against the node's load. The
-third attempt is the drawn layout, whose extracted wiring loads every node.
+third attempt is the drawn layout, whose extracted wiring loads every node. On the extracted
+core the peak is 2.134 V at ff_cold and 2.123 V at ff_hot, no better than the schematic, because
+the layout was made compact to keep the latch nodes light for speed and noise. The row stays
+open with the schematic's 2.117 V as its best figure.
 
 Controller output wider than 32 bits in d_cosim
 -----------------------------------------------
@@ -226,9 +229,9 @@ On the extracted core the comparator noise was 0.737 mV at ss_cold (``comp_noise
 0.7 to 1.5 mV window but under the 0.8 mV that the low-frequency noise budget needs. The wiring
 on the latch nodes lengthens integration, and at -40 C the input pair's overdrive was the
 smallest. The replica's bias current was raised from 4.5 to about 7 uA (RB from 140 to 84 um),
-which lifts VCM by 35 to 45 mV and the pair's overdrive with it. With the extracted comparator
-sigma is then 0.86 (tt), 0.93 (ss_cold), 0.99 (ss_hot), 0.83 (ff_cold) and 0.99 mV (ff_hot), a
-spread of 1.2:1, for about 4 uW more from VREF.
+which lifts VCM by 30 to 40 mV and the pair's overdrive with it. With both cells extracted,
+sigma is then 0.86 (tt), 0.88 (ss_cold), 0.98 (ss_hot), 0.83 (ff_cold) and 1.00 mV (ff_hot), a
+spread of 1.2:1, for about 4 uW more from VREF, and VCM lies between 0.74 and 0.87 V.
 
 Power-up bench still settling at the end of its run
 ----------------------------------------------------
