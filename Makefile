@@ -12,7 +12,7 @@ CONFIG := signoff/phomlesar.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC ?= 40
 
-.PHONY: all typ corners layout model datasheet test netlist venv clean
+.PHONY: all typ corners layout crossings steady model datasheet test netlist venv clean
 
 all: typ
 
@@ -77,6 +77,19 @@ layout: netlist $(LAYOUTS)
 
 doc/comparator_layout.png: layout/comparator_png.py $(LAYOUT)
 	klayout -zz -r $< -rd gds=build/layout/comparator.gds -rd png=$@
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low,ss_cold_lowrc,ff_hot_highrc
+crossings: venv netlist rtl $(LAYOUTS)
+	status=0; \
+	signoff sim benches/crossings.toml bootswitch --corner $(CROSSINGS) --at vdiff=-1.3,1.3 --out build/crossings/boot || status=1; \
+	signoff sim benches/crossings.toml comp_delay --corner $(CROSSINGS) --at vod=0.0014 --out build/crossings/delay || status=1; \
+	signoff sim benches/crossings.toml topplate comp_noise powerup --corner $(CROSSINGS) --out build/crossings/rest || status=1; \
+	exit $$status
+
+# twelve conversions in a row at full scale, outside CI
+steady: venv netlist rtl $(LAYOUTS)
+	signoff sim benches/crossings.toml steady --corner tt,ss_cold --at vdiff=1.3024 --out build/steady
 
 model datasheet:
 	@echo "$@: not built yet (signoff/pending)"; exit 1

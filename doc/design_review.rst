@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification added two cases (R2-1 and R2-2). Each finding below gives the failing case, its
-severity, the fix and the bench, row or test that covers it, with its latest result. No limit was
-eased. Run A is the ``signoff run signoff/phomlesar.toml`` that ``.ci/run`` made on a clean clone on
-2026-12-24, over all five corners on the schematics, and every result below comes from it.
+The plan was reviewed before any circuit existed (DR-1 to DR-7), a second reading of the plan and
+the specification added R2-1 and R2-2, and the first converter was reviewed from its netlists and
+from waveforms of the ``convert`` deck over one and three frames (R3-1 to R3-10). Each finding
+below gives the failing case, its severity, the fix and the bench, row or test that covers it,
+with its latest result. No limit was eased.
+
+Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` that
+``.ci/run`` made on a clean clone on 2026-12-24, over all five corners, with the comparator and
+``vcm_bias`` extracted from their layouts and the other leaves as schematics. Results marked
+"outside CI" come from the runs recorded in Runs outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -22,61 +27,152 @@ eased. Run A is the ``signoff run signoff/phomlesar.toml`` that ``.ci/run`` made
        sample kicks VCM.
      - high
      - Reset holds SAMPLE = 0, TPS = 1, drivers on at mid-scale and CMP_EN = 0 for at least four
-       cycles, then one cycle with the drivers off. Decks start from their DC operating point.
-     - ``convert`` and ``psrr`` read the first conversion after reset. The reset test of the controller (row logic_reset) is not built yet. Run A: all 40 first conversions are within 0.61 LSB of ideal.
+       cycles, then one cycle with the drivers off and the bottom-plate twins shorted. Decks
+       start from their DC operating point.
+     - ``convert`` and ``psrr`` read the first conversion after reset. The reset test of the
+       controller (row logic_reset) is not built yet. Run B: all 80 conversions of the 40 runs
+       are within 0.79 LSB of ideal.
    * - DR-2
      - SAMPLE fell on the edge that turned the drivers on, so the drivers pulled bottom plates
        through segments still on: about 3.2 V across thin oxide and a path from VREF to ground.
      - high
      - TPS falls at cycle 2, SAMPLE at 2.5 and the drivers turn on at 3. Every device that can
        see more than 1.98 V is thick oxide.
-     - ``bootswitch`` bench, row thin_oxide_stress at plus and minus full scale. Run A: 1.82 to 1.94 V at tt, ss_hot, ff_cold and ff_hot, 2.27 V at ss_cold. Open, with three attempts listed among the design failures. The comparator's latch nodes are held by row comparator_node_stress, open at 2.14 V at the fast corners.
+     - ``bootswitch`` bench, row thin_oxide_stress at plus and minus full scale. Run B: 1.57 V
+       at worst (ff_cold). The comparator's latch nodes are held by row comparator_node_stress,
+       open at 2.13 V at the fast corners after three attempts.
    * - DR-3
      - With the input pair at a fixed VCM = VREF/2 the comparator noise spreads 2.8 to 3.8
        times over the corners, against the 2.14:1 window of 0.7 to 1.5 mV.
      - high
      - VCM comes from a replica of the input device biased from VREF through a kit resistor, so
        the pair keeps a near-constant overdrive.
-     - ``comp_noise`` at all five corners, row comparator_noise. The model rows sndr and estimator_gain are not built yet. Run A: sigma from 0.87 mV (ss_cold) to 1.14 mV (ff_hot), a spread of 1.31:1, with VCM from 0.71 to 0.84 V.
+     - ``comp_noise`` at all five corners on the extracted comparator, row comparator_noise. The
+       model rows sndr and estimator_gain are not built yet. Run B: sigma from 0.83 mV (ff_cold)
+       to 1.00 mV (ff_hot), a spread of 1.21:1, with VCM from 0.74 to 0.87 V.
    * - DR-4
      - A single evaluation from power-up may not move OUT, and a metastable start can give a
        falsely short or stale delay.
      - medium
      - The bench fires the opposite sign first, times both directions and prints the worse. A
        missing crossing fails.
-     - ``comp_delay``, row comparator_decision. Run A: 3.28 ns at ss_cold and 1.4 mV.
+     - ``comp_delay``, row comparator_decision, in both configurations. Run B: 4.89 ns at ss_cold
+       and 1.4 mV on the extracted cells.
    * - DR-5
      - A seeded noise source in series with the comparator input was an ideal element between
        two blocks, and injected the typical noise at every corner.
      - medium
      - The transistor runs are noiseless. Noise is judged by the model at every corner with each
        corner's sigma from .noise.
-     - ``convert`` has no noise source. The model rows are not built yet. Open until the model exists.
+     - ``convert`` has no noise source. The model rows are not built yet. Open until the model
+       exists.
    * - DR-6
      - The power figure depended on an unnamed input, with a 28 uW spread between levels.
      - medium
      - The power bench converts the most costly level (negative full scale) and prints it.
-     - ``power``, row power. The datasheet's sine average is not built yet. Run A: 83.2 uW at negative full scale, tt.
+     - ``power``, row power. The datasheet's sine average is not built yet. Run B: 88.3 uW at
+       negative full scale, tt.
    * - DR-7
      - A bridge at a fixed 1.8 V drove an analog gate, so tracking was 2 to 3 times faster in
        simulation than in silicon at ss and 1.62 V.
      - medium
      - Every analog gate is driven by a buffer inside its own cell from VDDA, and bridge levels
        follow the corner supply.
-     - ``bootswitch`` bench, row tracking_error at ss_cold and ss_hot, ``convert``, and the top-plate switch rows of R2-1. Run A: tracking error at most 0.021 LSB (ss_cold).
+     - ``bootswitch`` bench, row tracking_error, ``convert``, and the top-plate rows of R2-1.
+       Run B: tracking error at most 0.0013 LSB (ss_hot).
    * - R2-1
-     - The top-plate switches cannot conduct at ss_cold with their gates at VDDA. VCM is near 0.85 V there, so an NMOS is left with about 0.75 V of gate drive and 0.85 V of body bias, and a PMOS with 0.85 V.
+     - The top-plate switches cannot conduct at ss_cold with their gates at VDDA. VCM is near
+       0.85 V there, so an NMOS is left with about 0.75 V of gate drive and 0.85 V of body
+       bias, and a PMOS with 0.85 V.
      - high
-     - The switch gate TG is boosted to about twice VDDA by a doubler inside ``cdac``, with every device thick oxide. TPS is low for half a cycle before each frame to recharge the doubler. A third switch shorts TOPP to TOPN while tracking.
-     - ``topplate`` bench, rows topplate_switch and top_plate_gain. Run A: 31.5 ohm at ss_cold and 48 ohm at worst (ss_hot) against 190 ohm, and G of 0.9943 or more.
+     - The switch gate TG is boosted to about twice VDDA by a doubler inside ``cdac``. TPS is low
+       for half a cycle before each frame to recharge the doubler. A third switch shorts TOPP to
+       TOPN while tracking.
+     - ``topplate`` bench, rows topplate_switch and top_plate_gain. Run B: 86 ohm at worst
+       (ss_hot) against 190 ohm with the switches at 24 um, and G of 0.9958 or more.
    * - R2-2
      - The supply-rejection bench at vdiff = 0 sits on the MSB boundary, where D cannot fall
        below 512, so a threshold shift of 3 LSB shows as 0.65 LSB.
      - medium
      - ``psrr`` converts ideal code 517.25, away from every major transition, once clean and
        then under ripple of each polarity, and prints the larger shift.
-     - ``psrr``, row supply_rejection. Run A: no shift at any of the five corners. Every clean and rippled code is 517.70.
+     - ``psrr``, row supply_rejection. Run B: no shift at any of the five corners.
+   * - R3-1
+     - The sampled common mode was 28 mV (tt) to 130 mV (ss_cold) below VCM at rest, so the
+       comparator worked at another operating point than its benches.
+     - high
+     - The tracking-start kick is removed at its source (R3-3). VCM comes from the replica's
+       own 17 kohm into 5.4 pF of decoupling, without the isolation resistor, and low-threshold
+       keepers hold the top plates on VCM while TG is not boosted (R3-6).
+     - ``convert`` prints the held common mode of both frames, own row held_common_mode at every
+       corner. Run B: at most 3.8 mV (ff_cold) against 20 mV.
+   * - R3-2
+     - Only the first frame after reset was judged, so steady state at 1 MS/s was unverified.
+     - high
+     - ``convert`` converts two frames of its level and prints the worse code error, with both
+       codes and ones counts.
+     - Rows conversion and conversion_typ. Run B: 0.79 LSB, the same in both frames at every
+       corner.
+   * - R3-3
+     - The bottom plates float in the drivers-off cycle and follow the top plates when tracking
+       starts, up to VREF plus a diode (2.25 V at ss_cold), which failed thin_oxide_stress.
+     - medium
+     - In the second half of cycle 31 BPS shorts each P bottom plate to its N twin through a
+       CMOS switch in ``drivers``, so no plate floats and each pair starts from about VREF/2.
+     - ``bootswitch`` bench, row thin_oxide_stress. Run B: 1.57 V at worst, met at every corner
+       (2.27 V before).
+   * - R3-4
+     - Comparator noise below 1 MHz is common to one conversion's repeats but changes between
+       conversions, and a model with only the windowed sigma would read high.
+     - medium
+     - The model takes the windowed sigma for each repeat and the part between fs/N and 1 MHz
+       drawn once a conversion, both from the same .noise run.
+     - Model rows sndr and estimator_gain, not built yet.
+   * - R3-5
+     - The top plate dips below ground in the MSB trial (-0.34 V for 2 ns at ss_cold).
+     - low
+     - None: about 0.5 fC passes at ff_hot, 35 nV on the plate. The held common mode is now
+       near VCM, which leaves a smaller dip.
+     - Rows conversion at ss_hot and ff_hot. Run B: 0.79 LSB.
+   * - R3-6
+     - In reset TG was not boosted and the top plates sat where the operating point left them,
+       0.72 V against VCM at 0.84 V at ss_cold, so the first frame after power-up sampled the
+       wrong common mode, and ``convert`` could not show it.
+     - high
+     - Keepers (0.5/1 um low-threshold NMOS on the buffered TPS) hold the top plates on VCM while
+       TPS is high, so the operating point is the settled reset state and TPS stays high through
+       reset. The ``powerup`` bench ramps VDDA and VREF from 0 V and gives the reset length.
+     - Own row reset_length at every corner. Run B: 21 (ff_hot) to 230 cycles (ss_cold)
+       against 320, stated in the README.
+   * - R3-7
+     - Absorbing the kick with a buffer or a large passive capacitor breaks the power row or the
+       CI budget.
+     - medium
+     - The kick is removed at its source (R3-3). VCM costs about 7 uA from VREF.
+     - Row power. Run B: 88.3 uW at tt.
+   * - R3-8
+     - Two frames are not steady state if VCM is slow.
+     - medium
+     - Outside CI, twelve frames in a row at tt and ss_cold. The first run, with the isolation
+       resistor, showed the held common mode creeping by about 1.3 mV a frame towards 12 mV,
+       which led to the 5.4 pF decoupling (Design failures).
+     - ``steady`` deck, outside CI. Result in Runs outside CI.
+   * - R3-9
+     - The top-plate switches' turn-off charge lands after the sampling instant and was outside
+       the sampled-CM figure.
+     - medium
+     - The held common mode is read after the switches have opened and before SAMPLE falls, and
+       the switches are 24 um (86 ohm at worst against 190 ohm).
+     - Own row held_common_mode. Run B: at most 3.8 mV.
+   * - R3-10
+     - Low-frequency comparator noise had no budget, and estimator_gain is at its limit for a
+       sigma of 0.7 mV.
+     - medium
+     - The replica current was raised to about 7 uA so that sigma stays at 0.8 mV or more at
+       every corner on the extracted comparator (0.74 mV at ss_cold before).
+     - ``comp_noise`` at every corner, and the model rows, not built yet. Run B: 0.83 mV at
+       least.
 
-The review left one budget open, the CPU time of one converter transient, which must stay near 3
-minutes for CI to fit 30 minutes on 8 cores. In run A one transient of 1.3 us took 47 to 56 s at tt,
-and ``.ci/run`` on 8 cores took 6 min 37 s.
+The review left one budget open, the CPU time of one converter transient. In run B one two-frame
+conversion took CPU_TT s of CPU time at tt and CPU_SS s at ss_cold, and ``.ci/run`` took CI_TIME
+on 8 cores.

@@ -12,9 +12,9 @@ unit capacitors, a 1.8 V supply and a wider range of corners.
 ```
  VINP -- 50 ohm -- bootswitch (P) -- BPP[10:0] --+-- cdac P array --- TOPP --+--> comparator INN
  VINN -- 50 ohm -- bootswitch (N) -- BPN[10:0] --+-- cdac N array --- TOPN --+--> comparator INP
-                        ^ SAMPLE                 |        ^ TPS   ^ VCM <------ VCM replica
- VREF ------------------------------------- drivers (22 tri-state, from VREF)
-                                                 ^ DRV_EN, DP[10:0], DN[10:0]
+                        ^ SAMPLE                 |        ^ TPS   ^ VCM <------ vcm_bias (from VREF)
+ VREF ------------------------------------- drivers (22 tri-state, from VREF, twin shorts)
+                                                 ^ DRV_EN, BPS, DP[10:0], DN[10:0]
  CLK 32 MHz ---------------------------------> sar_ctrl <--------------------- comparator OUT
                                                  |
                                                  +--> DOUT[15:0], DVALID
@@ -23,43 +23,84 @@ unit capacitors, a 1.8 V supply and a wider range of corners.
 | block | form | contents |
 |---|---|---|
 | `bootswitch` | xschem, placed once a side | bootstrap circuit driving a thick-oxide sampling switch split in 11 segments, one a bit group |
-| `cdac` | xschem | 2 x 1024 cap_mim_m3_1 units of 15 fF, the top-plate switches to VCM and the switch between the top plates, with a gate doubler |
-| `comparator` | xschem | clock gate, StrongARM latch, NAND SR latch, output buffer and the VCM replica bias |
-| `drivers` | xschem | 22 tri-state inverters from VREF with buffers from VDDA, sized per bit |
-| `phomlesar` | SPICE | the four leaves wired together |
+| `cdac` | xschem | 2 x 1024 cap_mim_m3_1 units of 15 fF, the top-plate switches to VCM and the switch between the top plates with a gate doubler, and low-threshold keepers that hold the top plates on VCM while TG is not boosted |
+| `comparator` | xschem, drawn | clock gate and its buffers, StrongARM latch, NAND SR latch and output buffer |
+| `vcm_bias` | xschem, drawn | replica of one comparator input device biased from VREF through a kit resistor, and 5.4 pF of VCM decoupling |
+| `drivers` | xschem | 22 tri-state inverters from VREF with buffers from VDDA, sized per bit, and 11 switches that short each P bottom plate to its N twin while BPS is high |
+| `phomlesar` | SPICE | the five leaves wired together |
 | `phomlesar_cosim` | SPICE | `phomlesar` with `sar_ctrl` in d_cosim through Icarus |
 | `sar_ctrl` | SystemVerilog | sequencer, SAR register, ones counter, table and adder |
 
+The design has no feedback amplifier and no self-biased block. VCM comes from a diode-connected
+replica fed from VREF through a resistor, which needs no start-up circuit.
+
+## Reset
+
+In reset the controller holds SAMPLE low, TPS high, the drivers on at mid-scale and the
+comparator disabled. TG is not boosted then, and the keepers hold the top plates on VCM. The
+cycle that leaves reset turns the drivers off, lowers TPS for half a cycle to charge the gate
+doubler and then shorts the bottom-plate twins (BPS), exactly as cycle 31 of every frame does.
+After VDDA and VREF reach their final values, reset must be held for at least 230 clock cycles
+(7.2 us at 32 MHz) before the first conversion, which is the worst corner (ss_cold) of the
+`powerup` bench in run B. The converter benches start from their DC operating point, which is
+the settled reset state, and then hold reset for four cycles.
+
+## Drawn cells
+
+The comparator core with its clock buffers and `vcm_bias` are drawn by the Magic Tcl scripts in
+`layout/` (`make layout`). `signoff/comparator.toml` holds both to zero DRC errors in KLayout and
+Magic, an LVS match in netgen, and the comparator's decision time on their extracted netlists.
+`signoff/phomlesar.toml` lists the same layouts, so every converter bench simulates the extracted
+comparator and `vcm_bias`. The other leaves are schematics with junction areas and estimated wire
+loads.
+
+| cell | area | wiring capacitance |
+|---|---|---|
+| `comparator` | 252.2 um2 (14.0 x 18.0 um) | 48.1 fF |
+| `vcm_bias` | 3316 um2 (59.1 x 56.2 um) | 254 fF, nearly all on VCM |
+
+![comparator layout](doc/comparator_layout.png)
+
 ## Results
 
-Run A is the `signoff run signoff/phomlesar.toml` that `.ci/run` made on a clean clone of this tree
-on 2026-12-24. It simulated the schematics with junction areas and estimated wire loads. No block is drawn yet, so
-no figure comes from an extracted layout, and the model does not exist yet. The transistor runs
-are noiseless, because ngspice devices are silent in transient, and the comparator noise is an
-estimate from `.noise`.
+Run B is the `signoff run` of both configurations that `.ci/run` made on a clean clone of this
+tree on 2026-12-24. The comparator and `vcm_bias` are extracted layouts, the other leaves
+schematics. The transistor runs are noiseless, because ngspice devices are silent in transient,
+and the comparator noise is an estimate from `.noise`. The model does not exist yet.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| conversion, eight DC inputs, code error | at most 2 LSB | 0.61 LSB worst | all five | schematic, run A |
-| conversion at typical | at most 1 LSB | 0.61 LSB worst | tt | schematic, run A |
-| comparator noise sigma | 0.7 to 1.5 mV | 0.87 (ss_cold) to 1.14 mV (ff_hot) | all five | schematic, run A |
-| comparator decision at 1.4 mV | at most 10 ns | 3.28 ns | ss_cold | schematic, run A |
-| supply rejection, code shift | at most 1 LSB | 0 LSB | all five | schematic, run A |
-| power, VDDA and VREF | at most 150 uW | 83.2 uW (24.3 uW VDDA, 58.8 uW VREF) | tt | schematic, run A |
+| conversion, eight DC inputs, code error, worse of two frames | at most 2 LSB | 0.79 LSB worst | all five | extracted comparator, run B |
+| conversion at typical | at most 1 LSB | 0.79 LSB worst | tt | extracted comparator, run B |
+| comparator noise sigma | 0.7 to 1.5 mV | 0.83 (ff_cold) to 1.00 mV (ff_hot) | all five | extracted, run B |
+| comparator decision at 1.4 mV | at most 10 ns | 4.89 ns | ss_cold | extracted, run B |
+| supply rejection, code shift | at most 1 LSB | 0 LSB | all five | extracted comparator, run B |
+| power, VDDA and VREF | at most 150 uW | 88.3 uW (26.0 uW VDDA, 62.3 uW VREF) | tt | extracted comparator, run B |
+| comparator offset before trim, sigma (stretch) | none | 40.1 mV from 10 samples | tt | extracted, run B |
+| CDAC mid-scale offset before trim, sigma (stretch) | none | 0.015 LSB from 10 samples | tt | schematic, run B |
 | model agreement, SNDR, estimator gain | | not built yet | | model |
-| thin-oxide stress (own row) | at most 1.98 V | 2.27 V at ss_cold, open | all five | schematic, run A |
-| comparator node stress (own row) | at most 1.98 V | 2.14 V at ff_cold and ff_hot, open | all five | schematic, run A |
-| tracking error at the sampling instant (own row) | at most 0.1 LSB | 0.021 LSB | all five | schematic, run A |
-| top-plate switch resistance (own row) | at most 190 ohm | 48 ohm | all five | schematic, run A |
-| top-plate gain G (own row) | at least 0.99 | 0.9943 | all five | schematic, run A |
+| held common mode against VCM at rest (own row) | at most 20 mV | 3.8 mV (ff_cold) | all five | extracted comparator, run B |
+| reset length after power-up (own row) | at most 320 cycles | 230 cycles (ss_cold) | all five | extracted vcm_bias, run B |
+| thin-oxide stress at the sampling nets (own row) | at most 1.98 V | 1.57 V | all five | schematic, run B |
+| comparator node stress (own row) | at most 1.98 V | 2.13 V at ff_cold and ff_hot, open | all five | extracted, run B |
+| tracking error at the sampling instant (own row) | at most 0.1 LSB | 0.0013 LSB | all five | schematic, run B |
+| top-plate switch resistance (own row) | at most 190 ohm | 86 ohm (ss_hot) | all five | schematic, run B |
+| top-plate gain G (own row) | at least 0.99 | 0.9958 | all five | schematic, run B |
 
-In run A one converter transient of 1.3 us took 47 to 56 s of CPU time at tt, and `.ci/run` took
-6 min 37 s on 8 cores. The codes at the eight
-levels are printed by `make typ`.
+The noiseless codes are the same at every corner, so every conversion lies 0.70 LSB (the table's
+end value) from its SAR code, and the worst error, 0.79 LSB, comes from a residue near the
+half-LSB boundary. In run B one two-frame conversion (2.2 us) took CPU_TT s of CPU time at tt and
+CPU_SS s at ss_cold, and `.ci/run` took CI_TIME on 8 cores. The codes at the eight levels are
+printed by `make typ`.
 
-Open items, with their reasons, are listed in `signoff/pending`. The design review table with
-its results (Design review) and every design failure met so far with its cause and fix (Design
-failures) are kept under `doc/`.
+The untrimmed comparator offset is large, because the input pair and the latch are near minimum
+size for speed and noise. It shifts every code of a conversion alike and is reported, not
+limited.
+
+Open items, with their reasons, are listed in `signoff/pending`. The design review with its
+results, every design failure met so far with its cause and fix, and the runs made outside CI
+(corners with mismatch, the crossings of the specification's ranges, and steady state over
+twelve frames) are kept under `doc/`.
 
 ## Set-up
 
@@ -70,12 +111,21 @@ means that everything that failed is on the pending list.
 
 ```
 make typ     # the eight DC levels at typical, whole converter as transistors
-make test    # pytest, then signoff run on signoff/phomlesar.toml
+make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
 Both targets create a Python environment in `build/venv` with the packages in
-`requirements.txt` and netlist the xschem cells into `build/xschem`. `make typ` exits non-zero
-while the model agreement row is open, because the convert bench cannot print its model gap yet.
+`requirements.txt` and netlist the xschem cells into `build/xschem`, and `make test` also draws
+the layouts with Magic. `make typ` exits non-zero while the model agreement row is open, because
+the convert bench cannot print its model gap yet. Magic, netgen and KLayout are needed for the
+layouts.
+
+| target | what it runs |
+|---|---|
+| `make layout` | both layout scripts, `signoff run signoff/comparator.toml`, and the comparator's noise and delay benches on the extracted netlists at tt |
+| `make corners MC=40` | the eight DC levels at every corner, and 40 mismatch samples of the comparator offset and the CDAC weights at tt |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make steady` | twelve conversions in a row at tt and ss_cold |
 
 ## Layout of the tree
 
@@ -85,7 +135,8 @@ while the model agreement row is open, because the convert bench cannot print it
 | `spice/` | the levels above the leaves |
 | `rtl/` | controller, its d_cosim wrapper and its generated table |
 | `phomlesar/` | estimator table and the measurement code of the benches |
-| `benches/` | ngspice decks |
-| `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `tests/` | pytest, with `cases/` |
-| `doc/` | design review, design failures |
+| `benches/` | ngspice decks, and the configuration of the runs outside CI |
+| `layout/` | Magic Tcl of the drawn cells, and the script of the layout picture |
+| `signoff/` | configurations, the copies of the locked limits, `pending` |
+| `tests/` | pytest, with `cases/` and `faults/` |
+| `doc/` | design review, design failures, runs outside CI, layout picture |
