@@ -11,6 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/phomlesar.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC ?= 40
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/comparator.mag
+LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
 
 .PHONY: all typ corners layout crossings steady model datasheet test netlist venv clean
 
@@ -39,24 +42,20 @@ build/xschem/%.spice: design/%.sch
 	@test -s $@
 
 # eight DC levels at typical, one transient each, controller in d_cosim
-typ: venv netlist rtl
+typ: venv netlist rtl $(LAYOUTS)
 	signoff sim $(CONFIG) convert --corner tt --out build/typ; status=$$?; \
 	python3 -m phomlesar.typ_table build/typ/spec/convert || status=1; \
 	exit $$status
 
 # eight DC levels at every corner, then MC mismatch samples of the comparator and the CDAC at typical
-corners: venv netlist rtl
+corners: venv netlist rtl $(LAYOUTS)
 	status=0; \
 	signoff sim $(CONFIG) convert --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/corners/convert || status=1; \
 	signoff sim $(CONFIG) comp_offset --samples $(MC) --out build/corners/comp_offset || status=1; \
 	signoff sim $(CONFIG) cdac_mm --samples $(MC) --out build/corners/cdac_mm || status=1; \
 	exit $$status
 
-# drawn comparator: layout, its sign-off, the comparator benches on the extracted core
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/comparator.mag
-LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
-
+# drawn cells, their sign-off, and the comparator benches on the extracted netlists
 $(LAYOUT): layout/comparator.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/comparator.gds
