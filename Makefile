@@ -56,13 +56,13 @@ corners: venv netlist rtl $(LAYOUTS)
 	exit $$status
 
 # drawn cells, their sign-off, and the comparator benches on the extracted netlists
-$(LAYOUT): layout/comparator.tcl
+$(LAYOUT): layout/comparator.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/comparator.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ && test -s build/layout/comparator.gds
 
-build/layout/vcm_bias.mag: layout/vcm_bias.tcl
+build/layout/vcm_bias.mag: layout/vcm_bias.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/vcm_bias.mag build/layout/vcm_bias.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null

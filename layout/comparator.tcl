@@ -1,55 +1,5 @@
-# the cells are written to build/layout under the directory magic starts in,
-# which must be the project root
-set out [file join [pwd] build layout]
-file mkdir $out
-units internal
-load comparator
-
-# magic's start-up cell, which writeall would otherwise try to save
-cellname delete "(UNNAMED)"
-
-# coordinates are microns, the grid is 5 nm
-proc grid {v} { expr {int(round($v * 200.0))} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# cuts go in last, so that no later wire paints over them
-set cuts {}
-
-# the enclosures reach further along y, or along x where a gate contact sits
-# close to the device's own diffusion
-proc via1 {x y {across 0}} {
-    set dx [expr {$across ? 0.16 : 0.13}]
-    set dy [expr {$across ? 0.13 : 0.16}]
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    lappend ::cuts [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    lappend ::cuts [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
+source [file join [file dirname [info script]] drawing.tcl]
+begin comparator
 
 # every wire of the core's left half and its mirror image
 proc mirror {command args} {
@@ -84,36 +34,6 @@ proc rail {kind x1 x2 y {tap 1}} {
     rect locali [expr {$t1 + 0.04}] [expr {$y - 0.085}] [expr {$t2 - 0.04}] [expr {$y + 0.085}]
     lappend ::cuts [list ${kind}sc [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
     lappend ::cuts [list mcon [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
-}
-
-# one single-finger device with its channel centred on x y; gate contact above
-# (top 1) or below (bottom 1); turn 1 rotates it a quarter clockwise
-proc device {name model w l x y top bottom {turn 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name \
-        w $w l $l nf 1 guard 0 topc $top botc $bottom
-    set cell [instance list celldef $name]
-
-    load $cell
-    select top cell
-    lassign [box values] lx ly ux uy
-    select clear
-    select area [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt
-        pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $model]
-    lassign [select bbox] c1 c2 c3 c4
-    select clear
-    load comparator
-
-    set cx [expr {($c1 + $c3) / 2}]
-    set cy [expr {($c2 + $c4) / 2}]
-    select cell $name
-    if {$turn} {
-        clockwise 90
-        move to [expr {[grid $x] - ($cy - $ly)}] [expr {[grid $y] - ($ux - $cx)}]
-    } else {
-        move to [expr {[grid $x] - ($cx - $lx)}] [expr {[grid $y] - ($cy - $ly)}]
-    }
-    select clear
 }
 
 # clock gate and buffers: enb = not en, clkg = nor(clk, enb), clkb = not clkg, clkc = not clkb
@@ -451,17 +371,9 @@ vwire metal3 6.75 $vddtop $vddbottom 0.5
 stack 6.75 $vddtop
 stack 6.75 $vddbottom
 
-foreach cut $cuts {
-    lassign $cut layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
+paint_cuts
 
 # labels: ports in the schematic's order, then the inner nets that the benches probe
-proc tag {name layer x y} {
-    box [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
-    label $name c $layer
-}
-
 set index 0
 foreach {name layer x y} [list INP metal2 -6.9 $yin INN metal2 6.9 $yin \
         CLK metal2 -6.9 $t3 EN metal2 -6.9 $t1 OUT metal2 -6.9 $tc \
@@ -478,8 +390,4 @@ tag clkc metal3 0 $ydip
 tag q metal2 [expr {-($xs + $xb) / 2}] [expr {$ylp + 0.6}]
 tag qb metal2 [expr {($xs + $xb) / 2}] [expr {$ylp + 0.6}]
 
-select top cell
-cd $out
-writeall force
-gds write comparator
-quit -noprompt
+finish

@@ -1,60 +1,5 @@
-# the cells are written to build/layout under the directory magic starts in,
-# which must be the project root
-set out [file join [pwd] build layout]
-file mkdir $out
-units internal
-load vcm_bias
-
-# magic's start-up cell, which writeall would otherwise try to save
-cellname delete "(UNNAMED)"
-
-# coordinates are microns, the grid is 5 nm
-proc grid {v} { expr {int(round($v * 200.0))} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# cuts go in last, so that no later wire paints over them
-set cuts {}
-
-proc via1 {x y {across 0}} {
-    set dx [expr {$across ? 0.16 : 0.13}]
-    set dy [expr {$across ? 0.13 : 0.16}]
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    lappend ::cuts [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    lappend ::cuts [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
-}
-
-# the metal3 pad is large enough on its own for the minimum area
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    lappend ::cuts [list via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
+source [file join [file dirname [info script]] drawing.tcl]
+begin vcm_bias
 
 # metal1 onto a locali strip, such as a guard ring's side
 proc mcon {x y} {
@@ -71,30 +16,6 @@ proc rail {x1 x2 y} {
     rect locali [expr {$t1 + 0.04}] [expr {$y - 0.085}] [expr {$t2 - 0.04}] [expr {$y + 0.085}]
     lappend ::cuts [list psc [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
     lappend ::cuts [list mcon [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
-}
-
-# one single-finger device with its channel centred on x y, gate contact above
-# (top 1) or below (bottom 1), drawn as the comparator draws its own
-proc device {name model w l x y top bottom} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name \
-        w $w l $l nf 1 guard 0 topc $top botc $bottom
-    set cell [instance list celldef $name]
-
-    load $cell
-    select top cell
-    lassign [box values] lx ly ux uy
-    select clear
-    select area nmos
-    lassign [select bbox] c1 c2 c3 c4
-    select clear
-    load vcm_bias
-
-    set cx [expr {($c1 + $c3) / 2}]
-    set cy [expr {($c2 + $c4) / 2}]
-    select cell $name
-    move to [expr {[grid $x] - ($cx - $lx)}] [expr {[grid $y] - ($cy - $ly)}]
-    select clear
 }
 
 # a resistor or capacitor generator's cell centred on x y, turned clockwise by
@@ -217,17 +138,9 @@ hwire metal4 $ydown $xtop [expr {$xs(1) + 0.2}] $tab
 # vref on the upper head of rb's first segment, the outermost
 rect metal1 [expr {$xs(5) - 0.125}] $yheadlow [expr {$xs(5) + 0.125}] $yheadhigh
 
-foreach cut $cuts {
-    lassign $cut layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
+paint_cuts
 
 # labels: ports in the schematic's order
-proc tag {name layer x y} {
-    box [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
-    label $name c $layer
-}
-
 set index 0
 foreach {name layer x y} [list VCM metal2 $xs(1) $ydown VREF metal1 $xs(5) [expr {$yrb + $reach + 1.685}] \
         VDDA metal2 [expr {$xright - 0.1}] $ygate VSSA metal1 [expr {$xright - 0.1}] $yr] {
@@ -235,8 +148,4 @@ foreach {name layer x y} [list VCM metal2 $xs(1) $ydown VREF metal1 $xs(5) [expr
     port make [incr index]
 }
 
-select top cell
-cd $out
-writeall force
-gds write vcm_bias
-quit -noprompt
+finish
