@@ -6,7 +6,7 @@ S {}
 E {}
 T {every device is thick oxide: the core sees VIN + VDDA, and at 1.98 V the edge overshoot of a thin-oxide buffer would exceed its own limit} -200 -1060 0 0 0.3 0.3 {}
 T {buffers: SB two stages and SN three, so P is released before G is pulled down at the end of tracking} -200 -900 0 0 0.2 0.2 {}
-T {C = 3 pF, ten times the G node with all segments, for a boosted Vgs near 0.9 VDDA} 860 -360 0 0 0.2 0.2 {}
+T {C = 4 pF, twelve times the G node with all segments, so the boosted Vgs stays above 0.85 VDDA at ff, 125 C} 860 -360 0 0 0.2 0.2 {}
 T {M4 weak, M7 four times wider: M7 must pull P down against M4 when tracking starts} 240 -360 0 0 0.2 0.2 {}
 T {M8 charges the 330 fF G node in about 1 ns} 560 -120 0 0 0.2 0.2 {}
 T {MC1 and MC2 recharge C to VDDA in the 900 ns of hold; 4 um keeps their junctions on CB and CT small} -40 -120 0 0 0.2 0.2 {}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 620 -230 0 1 {name=l33 lab=CT}
 C {lab_pin.sym} 580 -200 0 0 {name=l34 lab=P}
 C {lab_pin.sym} 620 -170 0 1 {name=l35 lab=G}
 C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=CT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 1 {name=l37 lab=CT}
 C {lab_pin.sym} 900 -170 0 1 {name=l38 lab=CB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1

@@ -239,3 +239,13 @@ Power-up bench still settling at the end of its run
 The first power-up runs ended at 12 us, and at the slow corners the top plates still moved by
 1.5 to 2 mV over the last 3 us, so the deck stopped without a figure, as it must. The run is now
 16 us long and the settling check looks at its last 4 us.
+
+Bootstrapped gate drive under its budget at ff, 125 C
+-----------------------------------------------------
+
+The ``bootswitch`` bench gave a boosted gate drive of 1.664 V at ff_hot, 0.84 VDDA, against the
+0.85 VDDA budget, and 1.357 V (0.84 VDDA) at the crossing of fast transistors, 125 C and 1.62 V.
+The hot junctions of the eleven segments and their gate line share more of the bootstrap
+capacitor's charge. The tracking error stayed at 0.012 LSB or less. The capacitor grew from 3
+to 4 pF (30 x 66 um), which gives 0.875 VDDA at ff_hot, 0.872 VDDA at the crossing and 0.91
+VDDA at ss_cold.
