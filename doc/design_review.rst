@@ -70,7 +70,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - The power figure depended on an unnamed input, with a 28 uW spread between levels.
      - medium
      - The power bench converts the most costly level (negative full scale) and prints it.
-     - ``power``, row power. The datasheet's sine average is not built yet. Run B: 88.3 uW at
+     - ``power``, row power. The datasheet's sine average is not built yet. Run B: 87.0 uW at
        negative full scale, tt.
    * - DR-7
      - A bridge at a fixed 1.8 V drove an analog gate, so tracking was 2 to 3 times faster in
@@ -79,7 +79,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - Every analog gate is driven by a buffer inside its own cell from VDDA, and bridge levels
        follow the corner supply.
      - ``bootswitch`` bench, row tracking_error, ``convert``, and the top-plate rows of R2-1.
-       Run B: tracking error at most 0.0013 LSB (ss_hot).
+       Run B: tracking error at most 0.0011 LSB (ss_hot).
    * - R2-1
      - The top-plate switches cannot conduct at ss_cold with their gates at VDDA. VCM is near
        0.85 V there, so an NMOS is left with about 0.75 V of gate drive and 0.85 V of body
@@ -105,7 +105,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
        own 17 kohm into 5.4 pF of decoupling, without the isolation resistor, and low-threshold
        keepers hold the top plates on VCM while TG is not boosted (R3-6).
      - ``convert`` prints the held common mode of both frames, own row held_common_mode at every
-       corner. Run B: at most 3.8 mV (ff_cold) against 20 mV.
+       corner. Run B: at most 3.9 mV (ff_cold) against 20 mV.
    * - R3-2
      - Only the first frame after reset was judged, so steady state at 1 MS/s was unverified.
      - high
@@ -149,21 +149,23 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
        CI budget.
      - medium
      - The kick is removed at its source (R3-3). VCM costs about 7 uA from VREF.
-     - Row power. Run B: 88.3 uW at tt.
+     - Row power. Run B: 87.0 uW at tt.
    * - R3-8
      - Two frames are not steady state if VCM is slow.
      - medium
      - Outside CI, twelve frames in a row at tt and ss_cold. The first run, with the isolation
        resistor, showed the held common mode creeping by about 1.3 mV a frame towards 12 mV,
        which led to the 5.4 pF decoupling (Design failures).
-     - ``steady`` deck, outside CI. Result in Runs outside CI.
+     - ``steady`` deck, outside CI (``make steady``, 2026-12-24): code 988 in all twelve frames
+       at both corners; the second frame's held common mode lies within 0.3 mV (tt) and 0.9 mV
+       (ss_cold) of the settled value (Runs outside CI, Steady state).
    * - R3-9
      - The top-plate switches' turn-off charge lands after the sampling instant and was outside
        the sampled-CM figure.
      - medium
      - The held common mode is read after the switches have opened and before SAMPLE falls, and
        the switches are 24 um (86 ohm at worst against 190 ohm).
-     - Own row held_common_mode. Run B: at most 3.8 mV.
+     - Own row held_common_mode. Run B: at most 3.9 mV (ff_cold).
    * - R3-10
      - Low-frequency comparator noise had no budget, and estimator_gain is at its limit for a
        sigma of 0.7 mV.
@@ -173,6 +175,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - ``comp_noise`` at every corner, and the model rows, not built yet. Run B: 0.83 mV at
        least.
 
-The review left one budget open, the CPU time of one converter transient. In run B one two-frame
-conversion took CPU_TT s of CPU time at tt and CPU_SS s at ss_cold, and ``.ci/run`` took CI_TIME
-on 8 cores.
+The review left one budget open, the CPU time of one converter transient. One two-frame
+conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
+vdiff=1.3024 under ``/usr/bin/time`` on 2026-12-24, user plus system time), and the ``.ci/run``
+of run B took 13 min 39 s of wall time on 8 cores.

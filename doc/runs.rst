@@ -85,9 +85,102 @@ capacitor (Design failures). The table is from the run after that change.
 Steady state
 ------------
 
-STEADY_SECTION
+``make steady`` runs ``benches/steady.sp`` at tt and ss_cold with the input at 1.3024 V
+(``signoff sim benches/crossings.toml steady --corner tt,ss_cold --at vdiff=1.3024``): twelve
+conversions in a row after reset, each printing its code and its held common mode against VCM at
+rest. The run took 1054 s of CPU time and 11 min 27 s of wall time for both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frame
+     - 1
+     - 2
+     - 3
+     - 4
+     - 6
+     - 8
+     - 10
+     - 12
+   * - tt, held common mode, mV
+     - -1.64
+     - -1.55
+     - -1.47
+     - -1.43
+     - -1.36
+     - -1.33
+     - -1.32
+     - -1.30
+   * - ss_cold, held common mode, mV
+     - -1.31
+     - -1.59
+     - -1.80
+     - -1.96
+     - -2.18
+     - -2.31
+     - -2.38
+     - -2.43
+
+Every frame gave code 988 at both corners. At ss_cold each frame's step is about 0.77 times the
+last, a time constant of 3.8 frames, so the twelve frames span more than three of them, and the
+geometric tail puts the settled value near -2.5 mV. The second frame lies within 0.3 mV (tt) and
+0.9 mV (ss_cold) of the settled held common mode, against the 20 mV of its row, and gives the
+same code, so the second frame of ``convert`` stands for steady state.
 
 Corners with mismatch
 ---------------------
 
-CORNERS_SECTION
+``make corners MC=40`` (``signoff/phomlesar.toml``) converted the eight DC levels at the five
+locked corners and ran 40 fixed-seed mismatch samples of ``comp_offset`` and ``cdac_mm`` at tt.
+It took 7089 s of CPU time and 17 min 47 s of wall time on 8 cores, and it exited non-zero: the
+row model_agreement gave no value in any of the 40 conversions, because the model does not exist
+yet and ``convert`` prints no model gap. Every other row it ran was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code error, worse of two frames, worst of eight levels
+     - held common mode against VCM at rest, worst of eight levels
+   * - tt
+     - 0.79 LSB
+     - 1.80 mV
+   * - ss_cold
+     - 0.79 LSB
+     - 1.59 mV
+   * - ss_hot
+     - 0.79 LSB
+     - 1.12 mV
+   * - ff_cold
+     - 0.79 LSB
+     - 3.87 mV
+   * - ff_hot
+     - 0.79 LSB
+     - 3.50 mV
+
+The codes are the same at every corner and in both frames; the code errors of the eight levels
+run from 0.15 to 0.79 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, before trim, at tt
+     - 10 samples
+     - 40 samples
+   * - comparator input offset, sigma
+     - 40.1 mV (largest 62.7 mV)
+     - 52.4 mV (largest 123 mV)
+   * - CDAC mid-scale offset, sigma
+     - 0.015 LSB
+     - 0.019 LSB (largest 0.052 LSB)
+   * - CDAC DNL from the unit weights, largest
+     - 0.059 LSB
+     - 0.105 LSB
+   * - CDAC INL from the unit weights, largest
+     - 0.046 LSB
+     - 0.066 LSB
+
+The sigmas are sample standard deviations, the figures that the rows comparator_offset and
+cdac_offset print. The first ten samples are those of CI, so the 10-sample figures are also those
+of run B. The comparator offset is that of the extracted core, with ``vcm_bias`` extracted too;
+the CDAC is a schematic.

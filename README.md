@@ -75,22 +75,24 @@ and the comparator noise is an estimate from `.noise`. The model does not exist 
 | comparator noise sigma | 0.7 to 1.5 mV | 0.83 (ff_cold) to 1.00 mV (ff_hot) | all five | extracted, run B |
 | comparator decision at 1.4 mV | at most 10 ns | 4.89 ns | ss_cold | extracted, run B |
 | supply rejection, code shift | at most 1 LSB | 0 LSB | all five | extracted comparator, run B |
-| power, VDDA and VREF | at most 150 uW | 88.3 uW (26.0 uW VDDA, 62.3 uW VREF) | tt | extracted comparator, run B |
-| comparator offset before trim, sigma (stretch) | none | 40.1 mV from 10 samples | tt | extracted, run B |
-| CDAC mid-scale offset before trim, sigma (stretch) | none | 0.015 LSB from 10 samples | tt | schematic, run B |
+| power, VDDA and VREF | at most 150 uW | 87.0 uW (24.7 uW VDDA, 62.3 uW VREF) | tt | extracted comparator, run B |
+| comparator offset before trim, sigma (stretch) | none | 40.1 mV from 10 samples (run B), 52.4 mV from 40 (make corners) | tt | extracted |
+| CDAC mid-scale offset before trim, sigma (stretch) | none | 0.015 LSB from 10 samples (run B), 0.019 LSB from 40 (make corners) | tt | schematic |
 | model agreement, SNDR, estimator gain | | not built yet | | model |
-| held common mode against VCM at rest (own row) | at most 20 mV | 3.8 mV (ff_cold) | all five | extracted comparator, run B |
+| held common mode against VCM at rest (own row) | at most 20 mV | 3.9 mV (ff_cold) | all five | extracted comparator, run B |
 | reset length after power-up (own row) | at most 320 cycles | 230 cycles (ss_cold) | all five | extracted vcm_bias, run B |
 | thin-oxide stress at the sampling nets (own row) | at most 1.98 V | 1.57 V | all five | schematic, run B |
 | comparator node stress (own row) | at most 1.98 V | 2.13 V at ff_cold and ff_hot, open | all five | extracted, run B |
-| tracking error at the sampling instant (own row) | at most 0.1 LSB | 0.0013 LSB | all five | schematic, run B |
+| tracking error at the sampling instant (own row) | at most 0.1 LSB | 0.0011 LSB (ss_hot) | all five | schematic, run B |
 | top-plate switch resistance (own row) | at most 190 ohm | 86 ohm (ss_hot) | all five | schematic, run B |
 | top-plate gain G (own row) | at least 0.99 | 0.9958 | all five | schematic, run B |
 
 The noiseless codes are the same at every corner, so every conversion lies 0.70 LSB (the table's
 end value) from its SAR code, and the worst error, 0.79 LSB, comes from a residue near the
-half-LSB boundary. In run B one two-frame conversion (2.2 us) took CPU_TT s of CPU time at tt and
-CPU_SS s at ss_cold, and `.ci/run` took CI_TIME on 8 cores. The codes at the eight levels are
+half-LSB boundary. One two-frame conversion (2.2 us) took 103 s of CPU time at tt and 95 s at
+ss_cold (`signoff sim signoff/phomlesar.toml convert --corner tt --at vdiff=1.3024` under
+`/usr/bin/time` on 2026-12-24, user plus system time), and the `.ci/run` of run B took 13 min 39 s
+of wall time on 8 cores. The codes at the eight levels are
 printed by `make typ`.
 
 The untrimmed comparator offset is large, because the input pair and the latch are near minimum
