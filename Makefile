@@ -30,10 +30,10 @@ $(VENV)/.done: requirements.txt
 
 netlist: $(NETLISTS)
 
-design/cdac.sch: design/cdac_array.py
+design/cdac.sch: design/cdac_array.py design/xschem_sheet.py
 	python3 $< > $@
 
-design/drivers.sch: design/drivers_slices.py
+design/drivers.sch: design/drivers_slices.py design/xschem_sheet.py
 	python3 $< > $@
 
 build/xschem/%.spice: design/%.sch
@@ -56,17 +56,12 @@ corners: venv netlist rtl $(LAYOUTS)
 	exit $$status
 
 # drawn cells, their sign-off, and the comparator benches on the extracted netlists
-$(LAYOUT): layout/comparator.tcl layout/drawing.tcl
+# each script starts from an empty cell, so its own old views go first
+build/layout/%.mag: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/comparator.gds
+	rm -f build/layout/$*.mag build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@ && test -s build/layout/comparator.gds
-
-build/layout/vcm_bias.mag: layout/vcm_bias.tcl layout/drawing.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/vcm_bias.mag build/layout/vcm_bias.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@ && test -s build/layout/vcm_bias.gds
+	@test -s $@ && test -s build/layout/$*.gds
 
 layout: netlist $(LAYOUTS)
 	status=0; \

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building phomlesar, with its cause and fix. Runs are at the named corner
-on the schematics.
+Each failure met while building phomlesar, with its cause and fix. Each figure comes from a run
+of the named bench at the named corner, made on 2026-12-24 while the block was built and not
+kept; the runs are on the schematics, except where an entry names an extracted layout. The
+current figures are those of run B (Design review) and of Runs outside CI.
 
 Comparator decisions that depended on the last one
 --------------------------------------------------

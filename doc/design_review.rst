@@ -118,9 +118,16 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
        starts, up to VREF plus a diode (2.25 V at ss_cold), which failed thin_oxide_stress.
      - medium
      - In the second half of cycle 31 BPS shorts each P bottom plate to its N twin through a
-       CMOS switch in ``drivers``, so no plate floats and each pair starts from about VREF/2.
+       CMOS switch in ``drivers``, so no plate floats. The ten SAR pairs start from about VREF/2;
+       the dummy pair, both at VREF after the repeats, stays there.
      - ``bootswitch`` bench, row thin_oxide_stress. Run B: 1.57 V at worst, met at every corner
-       (2.27 V before).
+       (2.27 V before). The waveforms of one ``convert`` run (tt, vdiff = 1.3024, 2026-12-24,
+       the deck with the bottom plates and control lines saved) were read from the end of the
+       first frame to the first trial of the second: while BPS is high bit 0's twins meet at
+       0.72 V and the dummy's at 1.43 V; VCM and the top plates rise by 42 mV when TPS rises and
+       are back within 5 mV of VCM at rest a quarter cycle after SAMPLE rises; after SAMPLE
+       falls, with the top plates already open, the bottom plates dip to -80 mV, and the
+       drivers restore them at cycle 3.
    * - R3-4
      - Comparator noise below 1 MHz is common to one conversion's repeats but changes between
        conversions, and a model with only the windowed sigma would read high.

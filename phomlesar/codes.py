@@ -140,7 +140,11 @@ def run_log():
     directory = os.environ.get("SIGNOFF_DIR", "").strip()
     if not directory:
         raise ReadError("SIGNOFF_DIR is not set")
-    path = os.path.join(directory, "run.log")
+    return read_text(os.path.join(directory, "run.log"))
+
+
+def read_text(path):
+    """The text of a file that a run wrote; a missing or unreadable file is a ReadError."""
     try:
         with open(path) as handle:
             return handle.read()

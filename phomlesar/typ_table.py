@@ -22,12 +22,7 @@ def read_runs(bench_folder):
         match = RUN_FOLDER.match(entry)
         if not match:
             continue
-        path = os.path.join(bench_folder, entry, "post.log")
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise ReadError(f"cannot read {path}: {error.strerror}") from None
+        text = codes.read_text(os.path.join(bench_folder, entry, "post.log"))
         figures = codes.read_figures(text, RESULT_NAMES)
         vdiff = codes.parse_number(match.group("vdiff"), entry)
         rows.append((match.group("corner"), vdiff, figures))
