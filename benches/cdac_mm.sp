@@ -70,6 +70,10 @@ rbpn1 bpn1_src bpn1 100
 vbpn0 bpn0_src 0 dc {vref/2} ac 0
 rbpn0 bpn0_src bpn0 100
 
+* 1 A at the test frequency into each open top plate, for its capacitance
+itopp 0 TOPP dc 0 ac 0
+itopn 0 TOPN dc 0 ac 0
+
 * The MIM array is linear, so the small-signal gain of each group at 100 kHz stands for its
 * step per volt, free of the error that reltol leaves in a transient step.
 .control
@@ -81,6 +85,11 @@ foreach side p n
     print step_$side$bit
     alter vbp$side$bit acmag = 0
   end
+  alter itop$side acmag = 1
+  ac lin 1 100k 100k
+  let top_cap_$side = 1/(2*pi*100k*abs(v(TOP$side)))
+  print top_cap_$side
+  alter itop$side acmag = 0
 end
 .endc
 

@@ -13,7 +13,8 @@ comparator input-referred noise over the integration window
 * window: from clkc rising through vdd/2 to the output common mode reaching 90 %
 * of its fall to the balance level, where the cross-coupled pmos carry the
 * current and regeneration takes over. noise below 1 MHz is slower than one
-* conversion and common to all 18 repeats, so it is left out.
+* conversion and common to all 18 repeats, so it is left out of sigma and
+* printed on its own as slow_sigma.
 
 * check at tt: gm = 53 uS per input device and T = 0.88 ns give
 * sqrt(4kT*gamma/(gm*T)) = 0.49 mV for gamma = 2/3. the pair's thermal share of
@@ -35,8 +36,11 @@ rswp VCM topp 10meg
 rswn VCM topn 10meg
 xcdacp topp 0 sky130_fd_pr__cap_mim_m3_1 W=87.6 L=87.6 MF=1
 xcdacn topn 0 sky130_fd_pr__cap_mim_m3_1 W=87.6 L=87.6 MF=1
-vinp INP topp dc 0 ac 1
-vinn INN topn dc 0
+* inputs at the comparator's own offset, so the latch sits at its balance point. The offset is
+* zero without mismatch, and the model sets it from its search at each mismatch sample.
+.param offset_in=0
+vinp INP topp dc {offset_in/2} ac 1
+vinn INN topn dc {-offset_in/2}
 
 * clk low at the operating point, one reset and evaluation in the transient
 vclk clk_src 0 dc 0 pulse({vdd} 0 20n 1n 1n 14.625n 31.25n)
@@ -79,6 +83,13 @@ let variance = integ(density*weight)
 let sigma_mv = 1e3*sqrt(variance[length(variance) - 1])
 let density_100mhz_nv = 1e9*inoise_spectrum[100]
 print sigma_mv density_100mhz_nv
+
+* noise from fs/N (1 MS/s over a 4096-point record) to 1 MHz, drawn once a conversion by the model
+noise v(xdut.ln, xdut.lp) vinp dec 20 244.140625 1e6
+setplot noise3
+let slow_variance = integ(inoise_spectrum^2)
+let slow_sigma_mv = 1e3*sqrt(slow_variance[length(slow_variance) - 1])
+print slow_sigma_mv
 .endc
 
 .end

@@ -251,3 +251,16 @@ The hot junctions of the eleven segments and their gate line share more of the b
 capacitor's charge. The tracking error stayed at 0.012 LSB or less. The capacitor grew from 3
 to 4 pF (30 x 66 um), which gives 0.875 VDDA at ff_hot, 0.872 VDDA at the crossing and 0.91
 VDDA at ss_cold.
+
+Comparator noise read away from its balance point
+-------------------------------------------------
+
+The first model runs took each mismatch sample's comparator noise from ``comp_noise`` with both
+inputs at VCM. With a mismatch offset of tens of millivolts the latch then sits well away from its
+balance point, where the linearised noise means little. At ss_cold the four samples gave sigma from
+0.59 to 1.49 mV, and sample 3 missed the SNDR row with 59.7 dB. In a conversion the SAR search
+absorbs the offset, so the held residue leaves the comparator at its own threshold. The model now
+runs the offset search first and sets the noise deck's inputs to that offset (parameter
+``offset_in``, zero without mismatch). The same four samples then give 0.76 to 1.45 mV and at least
+60.6 dB (``signoff sim signoff/phomlesar.toml model --corner ss_cold``). The spread that is left
+follows the integration window, which mismatch moves from 1.1 to 2.5 ns at ss_cold.

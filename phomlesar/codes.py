@@ -152,11 +152,15 @@ def read_text(path):
         raise ReadError(f"cannot read {path}: {error.strerror}") from None
 
 
-def environment_number(name):
+def environment_text(name):
     value = os.environ.get(name, "").strip()
     if not value:
         raise ReadError(f"{name} is not set")
-    return parse_number(value, name)
+    return value
+
+
+def environment_number(name):
+    return parse_number(environment_text(name), name)
 
 
 def post_main(tool, measure):

@@ -1,10 +1,13 @@
-from phomlesar import codes
+from pathlib import Path
+
+from phomlesar import blocks, codes, model
 from phomlesar.codes import ReadError
 
 FRAMES = ("first", "second")
 FRAME_RESULTS = ["code_d", "ones_k", "code_x", "code_err"]
 RESULT_NAMES = ([f"{name}_{frame}" for frame in FRAMES for name in FRAME_RESULTS]
                 + ["code_ideal", "code_err_lsb"])
+GAP_NAMES = ["code_model", "model_gap_lsb"]
 
 
 def figure_names():
@@ -42,8 +45,30 @@ def convert(log_text, vdiff, vref):
     return {name: result[name] for name in RESULT_NAMES}
 
 
+def model_gap(result, code_model):
+    """The model's noiseless code against the transistors', the worse of the two frames."""
+    gap = max(abs(result[f"code_x_{frame}"] - code_model) for frame in FRAMES)
+    return {"code_model": code_model, "model_gap_lsb": gap}
+
+
+def run_model(directory, vdiff, vref):
+    """The noiseless model at this run's corner, its CDAC simulated from the run's own header and cells.
+
+    Mismatch is off in these runs, so the comparator offset is left at zero and its search is not run."""
+    header = blocks.run_header(directory / "run.sp")
+    parts = blocks.simulate_blocks(header, directory / "cells.spice", directory / "model",
+                                   codes.environment_number("SIGNOFF_TEMP"), vref,
+                                   noise=False, offset=False)
+    return model.noiseless_code(vdiff, parts)
+
+
 def from_environment(log_text):
-    return convert(log_text, codes.environment_number("SIGNOFF_VDIFF"), codes.environment_number("SIGNOFF_VREF"))
+    vdiff = codes.environment_number("SIGNOFF_VDIFF")
+    vref = codes.environment_number("SIGNOFF_VREF")
+    result = convert(log_text, vdiff, vref)
+    directory = Path(codes.environment_text("SIGNOFF_DIR"))
+    result.update(model_gap(result, run_model(directory, vdiff, vref)))
+    return result
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import re
 import sys
 
 from phomlesar import codes
-from phomlesar.convert_post import FRAMES, RESULT_NAMES
+from phomlesar.convert_post import FRAMES, GAP_NAMES, RESULT_NAMES
 from phomlesar.codes import ReadError
 
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_vdiff_(?P<vdiff>[-+0-9.eE]+)$")
@@ -23,7 +23,7 @@ def read_runs(bench_folder):
         if not match:
             continue
         text = codes.read_text(os.path.join(bench_folder, entry, "post.log"))
-        figures = codes.read_figures(text, RESULT_NAMES)
+        figures = codes.read_figures(text, RESULT_NAMES + GAP_NAMES)
         vdiff = codes.parse_number(match.group("vdiff"), entry)
         rows.append((match.group("corner"), vdiff, figures))
 
@@ -33,12 +33,13 @@ def read_runs(bench_folder):
 
 
 def format_table(rows):
-    lines = ["corner   vdiff (V)  frame      D   k          X      ideal  error (LSB)"]
+    lines = ["corner   vdiff (V)  frame      D   k          X      ideal  error (LSB)      model  gap (LSB)"]
     for corner, vdiff, figures in rows:
         for frame in FRAMES:
             lines.append(f"{corner:8s} {vdiff:9.4f}  {frame:6s} {figures['code_d_' + frame]:6.0f} "
                          f"{figures['ones_k_' + frame]:3.0f} {figures['code_x_' + frame]:10.4f} "
-                         f"{figures['code_ideal']:10.4f} {figures['code_err_' + frame]:12.4f}")
+                         f"{figures['code_ideal']:10.4f} {figures['code_err_' + frame]:12.4f} "
+                         f"{figures['code_model']:10.4f} {abs(figures['code_x_' + frame] - figures['code_model']):10.4f}")
     return "\n".join(lines)
 
 

@@ -59,14 +59,25 @@ def run_post(tmp_path, log_text, vdiff="1.3024", vref="1.4"):
                           capture_output=True, text=True)
 
 
-def test_command_prints_figures(tmp_path):
+def test_figures_with_the_model_gap(tmp_path, monkeypatch):
+    # the model's code stands in for the block simulations, which need the kit
+    (tmp_path / "run.log").write_text((CASES / "convert_pos.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDIFF", "1.3024")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.4")
+    monkeypatch.setattr(convert_post, "run_model", lambda directory, vdiff, vref: 988.703125)
+    figures = convert_post.from_environment(convert_post.codes.run_log())
+    assert figures["code_d_first"] == 988
+    assert figures["code_x_second"] == 987.296875
+    assert figures["code_err_lsb"] == pytest.approx(POSITIVE["err"], abs=1e-6)
+    assert figures["model_gap_lsb"] == pytest.approx(1.40625)
+
+
+def test_command_fails_without_the_run_deck(tmp_path):
     result = run_post(tmp_path, (CASES / "convert_pos.log").read_text())
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert figures["code_d_first"] == "988"
-    assert figures["ones_k_second"] == "0"
-    assert float(figures["code_x_second"]) == 987.296875
-    assert float(figures["code_err_lsb"]) == pytest.approx(POSITIVE["err"], abs=1e-6)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "run.sp" in result.stderr
 
 
 @pytest.mark.parametrize("log_text", [

@@ -13,6 +13,8 @@ code_x_second = {x}
 code_err_second = {err}
 code_ideal = {ideal}
 code_err_lsb = {err}
+code_model = {x}
+model_gap_lsb = 0
 """
 
 

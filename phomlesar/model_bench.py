@@ -1,0 +1,71 @@
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from phomlesar import blocks, codes, model, spectrum
+from phomlesar.codes import ReadError
+
+POINTS = 4096
+CYCLES = 127
+AMPLITUDE_DBFS = -1.0
+MODEL_SEED = 7130
+
+
+def record_seed(sample, corner):
+    # one stream per corner and sample, the same on every run
+    return [MODEL_SEED, sample, sum(corner.encode())]
+
+
+def run_record(parts, points, seed):
+    """The model's record of a -1 dBFS coherent sine, with and without the estimator."""
+    amplitude = parts.vref * 10 ** (AMPLITUDE_DBFS / 20)
+    vdiff = spectrum.coherent_sine(points, CYCLES, amplitude)
+    record = model.convert(vdiff, parts, np.random.default_rng(seed))
+    with_estimator = spectrum.measure(record.code_x, CYCLES)
+    without = spectrum.measure(record.code_d.astype(float), CYCLES)
+    figures = dict(with_estimator)
+    figures.update({f"{name}_plain": value for name, value in without.items() if name != "enob"})
+    figures["gain_db"] = with_estimator["snr_db"] - without["snr_db"]
+    return record, figures
+
+
+def block_figures(parts):
+    return {"sigma_mv": parts.sigma_v * 1e3, "slow_sigma_mv": parts.slow_sigma_v * 1e3,
+            "offset_mv": parts.offset_v * 1e3, "top_gain": parts.gain,
+            "ktc_uv": parts.ktc_v * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phomlesar.model_bench")
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parser.parse_args(argv)
+
+    try:
+        header, netlist, directory = blocks.environment_header()
+        corner = codes.environment_text("SIGNOFF_CORNER")
+        sample = int(codes.environment_number("SIGNOFF_SEED"))
+        parts = blocks.simulate_blocks(header, netlist, directory / "blocks",
+                                       codes.environment_number("SIGNOFF_TEMP"),
+                                       codes.environment_number("SIGNOFF_VREF"))
+        seed = record_seed(sample, corner)
+        _, figures = run_record(parts, args.points, seed)
+    except ReadError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    figures.update(block_figures(parts))
+    saved = {"corner": corner, "sample": sample, "points": args.points, "seed": seed,
+             "p_steps": parts.p_steps.tolist(), "n_steps": parts.n_steps.tolist(),
+             "offset_v": parts.offset_v, "sigma_v": parts.sigma_v, "slow_sigma_v": parts.slow_sigma_v,
+             "top_cap_f": parts.top_cap_f, "temp_c": parts.temp_c, "vref": parts.vref,
+             "figures": figures}
+    (directory / "model.json").write_text(json.dumps(saved, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
