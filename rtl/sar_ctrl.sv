@@ -37,6 +37,7 @@ module sar_ctrl (
   logic        track_cut;
   logic        tps_hold;
   logic        tps_early;
+  logic        last;
   logic [4:0]  next_cycle;
   logic signed [7:0]  offset;
   logic signed [17:0] estimate;
@@ -51,9 +52,11 @@ module sar_ctrl (
     if (!rst_n) begin
       idle <= 1'b1;
       cycle <= LAST_CYCLE;
+      last <= 1'b0;
     end else begin
       idle <= 1'b0;
       cycle <= next_cycle;
+      last <= (next_cycle == LAST_CYCLE);
     end
   end
 
@@ -91,7 +94,9 @@ module sar_ctrl (
   // BPS shorts the bottom-plate twins in the second half of cycle 31, after the
   // drivers have turned off. It opens on the edge that raises SAMPLE, and the
   // bootstrap's own delay keeps the sampling segments off until it has opened.
-  assign bps = tps_early && cycle == LAST_CYCLE;
+  // The cycle decode is registered, so BPS falls one gate after that edge and
+  // not after the counter's carry chain.
+  assign bps = tps_early && last;
 
   assign sample = track && !track_cut;
 
