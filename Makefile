@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/comparator.mag
 LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
 
-.PHONY: all typ corners layout crossings steady model datasheet test netlist venv clean
+.PHONY: all typ corners layout crossings steady model sine_power logic cases flow datasheet test netlist venv clean
 
 all: typ
 
@@ -85,8 +85,31 @@ crossings: venv netlist rtl $(LAYOUTS)
 steady: venv netlist rtl $(LAYOUTS)
 	signoff sim benches/crossings.toml steady --corner tt,ss_cold --at vdiff=1.3024 --out build/steady
 
-model datasheet:
-	@echo "$@: not built yet (signoff/pending)"; exit 1
+# the model at every corner with its mismatch samples, then its spectra and table in doc/
+N ?= 4096
+model: venv netlist $(LAYOUTS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/model
+	python3 -m phomlesar.model_report build/model/spec/model --points $(N) --out doc
+
+# power at tt averaged over a -1 dBFS sine, from the power bench at the sine's phase levels
+sine_power: venv netlist rtl $(LAYOUTS)
+	signoff sim $(CONFIG) power --corner tt --at vdiff=$$(python3 -m phomlesar.sine_power --levels) --out build/sine_power
+	python3 -m phomlesar.sine_power build/sine_power/spec/power > build/sine_power/average.txt; status=$$?; cat build/sine_power/average.txt; exit $$status
+
+# the controller against its reference in Icarus, and the regeneration of its cases
+logic: venv rtl
+	signoff sim $(CONFIG) logic --corner tt --out build/logic
+
+cases:
+	python3 -m phomlesar.controller_cases tests/cases/logic_frames.txt
+
+# the controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow: venv rtl/ml_table.svh
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
+
+# doc/datasheet.rst from the last signoff run of every configuration, make model and make sine_power
+datasheet: venv
+	python3 -m phomlesar.datasheet --out doc/datasheet.rst
 
 # every configuration in signoff/ is run, even after one has failed
 test: venv netlist rtl $(LAYOUTS)

@@ -29,14 +29,20 @@ ren en_src EN 200
 
 cout OUT 0 10f
 
+* A mismatch sample needs the whole bracket. Without mismatch the offset is well under a
+* millivolt, and the model's agreement run narrows the search to save trials.
+.param offset_span=0.4 offset_step=50u
+.csparam span={offset_span}
+.csparam step={offset_step}
+
 .control
 save OUT VDDA
 
 * bracket, outer-level margin and resolution in volts of INP - INN
-let bottom = -0.4
-let top = 0.4
+let bottom = -span
+let top = span
 let margin = 5m
-let resolution = 50u
+let resolution = step
 
 let low = bottom
 let high = top

@@ -264,3 +264,28 @@ runs the offset search first and sets the noise deck's inputs to that offset (pa
 ``offset_in``, zero without mismatch). The same four samples then give 0.76 to 1.45 mV and at least
 60.6 dB (``signoff sim signoff/phomlesar.toml model --corner ss_cold``). The spread that is left
 follows the integration window, which mismatch moves from 1.1 to 2.5 ns at ss_cold.
+
+Model agreement at a tie
+------------------------
+
+The row model_agreement compares the model's noiseless code with the transistors' at each of
+the eight levels. At vdiff = -0.152 V the ideal code is 455.911, so the residue held after
+D = 456 is -0.089 LSB, or -0.242 mV at the comparator. The comparator's own offset without
+mismatch is about -0.25 mV, so that level sits on its threshold, and a shift of microvolts turns
+all 18 repeats over and moves X by 2 T[18] = 1.41 LSB. Three attempts were made, each with the
+convert runs of ``make corners`` and its post rerun on their folders.
+
+1. The model took no comparator offset, since mismatch is off. The gap was 1.41 LSB at tt and
+   ss_cold at this level, and also 0.41 LSB at 0.3526 V at tt, where the LSB decision turned over.
+2. The post now runs the offset search on the run's own cells with a bracket of 4 mV and a
+   resolution of 10 uV (-0.262 mV at tt, -0.238 mV at ss_cold). Every other level and corner then
+   agrees exactly, and ss_cold at -0.152 V is left with 1.41 LSB. The residue there lies 3 uV
+   on the other side of the measured threshold.
+3. A search to 1 uV at ss_cold stops at -0.2383 mV, where the comparator decides differently
+   after a 0 and after a 1. Its threshold is therefore undefined to within its memory of the last
+   decision, and the level lies inside that band. At tt the same search gives -0.2642 mV, 23 uV
+   clear of the residue.
+
+The transistor conversions are noiseless, so this tie decides the code. With the comparator's
+noise of about 0.9 mV the same level would count about 9 ones, and the tie has no effect on a
+real conversion. The row stays open with its best figure, 1.41 LSB at ss_cold.

@@ -85,14 +85,14 @@ def offset_figure(text):
     return codes.read_figures(text, ["offset_mv"])["offset_mv"] * 1e-3
 
 
-def simulate_blocks(header, netlist, directory, temp_c, vref, noise=True, offset=True):
+def simulate_blocks(header, netlist, directory, temp_c, vref, noise=True, search=None):
     """Block figures at one corner and sample: CDAC steps and top-plate capacitance, comparator
-    noise and offset. Parts left out are zero, which only a noiseless model may use."""
+    offset and noise. The offset search takes the deck's own bracket unless `search` narrows it.
+    Noise left out is zero, which only a noiseless model may use."""
     directory = Path(directory)
     p_steps, n_steps, top_cap = cdac_figures(simulate("cdac_mm", header, netlist, directory))
-    sigma = slow_sigma = offset_v = 0.0
-    if offset:
-        offset_v = offset_figure(simulate("comp_offset", header, netlist, directory))
+    sigma = slow_sigma = 0.0
+    offset_v = offset_figure(simulate("comp_offset", header, netlist, directory, search))
 
     # noise where the held residue puts the comparator: at its own offset
     if noise:

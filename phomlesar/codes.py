@@ -163,13 +163,18 @@ def environment_number(name):
     return parse_number(environment_text(name), name)
 
 
-def post_main(tool, measure):
-    """Run a bench post: measure(run log text) gives the figures to print."""
+def print_figures(tool, compute):
+    """Print the figures that compute() gives as `name = value`, or its error; return the exit status."""
     try:
-        result = measure(run_log())
+        result = compute()
     except ReadError as error:
         print(f"{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
     return 0
+
+
+def post_main(tool, measure):
+    """Run a bench post: measure(run log text) gives the figures to print."""
+    return print_figures(tool, lambda: measure(run_log()))

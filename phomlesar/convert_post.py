@@ -51,14 +51,18 @@ def model_gap(result, code_model):
     return {"code_model": code_model, "model_gap_lsb": gap}
 
 
-def run_model(directory, vdiff, vref):
-    """The noiseless model at this run's corner, its CDAC simulated from the run's own header and cells.
+# Without mismatch the comparator offset is a fraction of a millivolt, so its search starts
+# from a narrow bracket. It must be fine, because a level 0.09 LSB from a threshold turns every
+# repeat over when the offset moves 0.25 mV.
+OFFSET_SEARCH = {"offset_span": 4e-3, "offset_step": 10e-6}
 
-    Mismatch is off in these runs, so the comparator offset is left at zero and its search is not run."""
+
+def run_model(directory, vdiff, vref):
+    """The noiseless model at this run's corner, its blocks simulated from the run's own header and cells."""
     header = blocks.run_header(directory / "run.sp")
     parts = blocks.simulate_blocks(header, directory / "cells.spice", directory / "model",
                                    codes.environment_number("SIGNOFF_TEMP"), vref,
-                                   noise=False, offset=False)
+                                   noise=False, search=OFFSET_SEARCH)
     return model.noiseless_code(vdiff, parts)
 
 

@@ -68,14 +68,7 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 -m phomlesar.flow_post WORK", file=sys.stderr)
         return 2
-    try:
-        result = figures(arguments[0])
-    except ReadError as error:
-        print(f"flow_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return codes.print_figures("flow_post", lambda: figures(arguments[0]))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 import argparse
 import json
-import sys
 
 import numpy as np
 
 from phomlesar import blocks, codes, model, spectrum
-from phomlesar.codes import ReadError
 
 POINTS = 4096
 CYCLES = 127
@@ -37,34 +35,32 @@ def block_figures(parts):
             "ktc_uv": parts.ktc_v * 1e6}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m phomlesar.model_bench")
-    parser.add_argument("--points", type=int, default=POINTS)
-    args = parser.parse_args(argv)
-
-    try:
-        header, netlist, directory = blocks.environment_header()
-        corner = codes.environment_text("SIGNOFF_CORNER")
-        sample = int(codes.environment_number("SIGNOFF_SEED"))
-        parts = blocks.simulate_blocks(header, netlist, directory / "blocks",
-                                       codes.environment_number("SIGNOFF_TEMP"),
-                                       codes.environment_number("SIGNOFF_VREF"))
-        seed = record_seed(sample, corner)
-        _, figures = run_record(parts, args.points, seed)
-    except ReadError as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-
+def bench(points):
+    """Simulate the blocks at this run's corner and sample, run the model, and keep its inputs."""
+    header, netlist, directory = blocks.environment_header()
+    corner = codes.environment_text("SIGNOFF_CORNER")
+    sample = int(codes.environment_number("SIGNOFF_SEED"))
+    parts = blocks.simulate_blocks(header, netlist, directory / "blocks",
+                                   codes.environment_number("SIGNOFF_TEMP"),
+                                   codes.environment_number("SIGNOFF_VREF"))
+    seed = record_seed(sample, corner)
+    _, figures = run_record(parts, points, seed)
     figures.update(block_figures(parts))
-    saved = {"corner": corner, "sample": sample, "points": args.points, "seed": seed,
+
+    saved = {"corner": corner, "sample": sample, "points": points, "seed": seed,
              "p_steps": parts.p_steps.tolist(), "n_steps": parts.n_steps.tolist(),
              "offset_v": parts.offset_v, "sigma_v": parts.sigma_v, "slow_sigma_v": parts.slow_sigma_v,
              "top_cap_f": parts.top_cap_f, "temp_c": parts.temp_c, "vref": parts.vref,
              "figures": figures}
     (directory / "model.json").write_text(json.dumps(saved, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phomlesar.model_bench")
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parser.parse_args(argv)
+    return codes.print_figures("model_bench", lambda: bench(args.points))
 
 
 if __name__ == "__main__":

@@ -103,7 +103,7 @@ def test_bench_prints_its_figures(tmp_path, capsys):
     run_folder(tmp_path)
     assert flow_post.main([str(tmp_path)]) == 0
     assert capsys.readouterr().out.split("\n") == [
-        "violations = 64", "setup_slack_ns = 0.2900", "hold_slack_ns = 0.2964", ""]
+        "violations = 64", "setup_slack_ns = 0.290000", "hold_slack_ns = 0.296400", ""]
 
 
 def test_bench_fails_without_a_report(tmp_path, capsys):
