@@ -272,14 +272,13 @@ The row model_agreement compares the model's noiseless code with the transistors
 the eight levels. At vdiff = -0.152 V the ideal code is 455.911, so the residue held after
 D = 456 is -0.089 LSB, or -0.242 mV at the comparator. The comparator's own offset without
 mismatch is about -0.25 mV, so that level sits on its threshold, and a shift of microvolts turns
-all 18 repeats over and moves X by 2 T[18] = 1.41 LSB. Three attempts were made, each with the
-convert runs of ``make corners`` and its post rerun on their folders.
+all 18 repeats over and moves X by 2 T[18] = 1.41 LSB. Three attempts were made.
 
-1. The model took no comparator offset, since mismatch is off. The gap was 1.41 LSB at tt and
-   ss_cold at this level, and also 0.41 LSB at 0.3526 V at tt, where the LSB decision turned over.
+1. The model took no comparator offset, since mismatch is off. ``make typ`` gave a gap of
+   1.41 LSB at this level and 0.41 LSB at 0.3526 V, where the LSB decision turned over.
 2. The post now runs the offset search on the run's own cells with a bracket of 4 mV and a
-   resolution of 10 uV (-0.262 mV at tt, -0.238 mV at ss_cold). Every other level and corner then
-   agrees exactly, and ss_cold at -0.152 V is left with 1.41 LSB. The residue there lies 3 uV
+   resolution of 10 uV (-0.262 mV at tt, -0.238 mV at ss_cold). Rerun on the folders of the 40
+   convert runs of ``make corners``, every other level and corner then agrees exactly, and ss_cold at -0.152 V is left with 1.41 LSB. The residue there lies 3 uV
    on the other side of the measured threshold.
 3. A search to 1 uV at ss_cold stops at -0.2383 mV, where the comparator decides differently
    after a 0 and after a 1. Its threshold is therefore undefined to within its memory of the last
