@@ -109,7 +109,7 @@ flow: venv rtl/ml_table.svh
 
 # doc/datasheet.rst from the last signoff run of every configuration, make model and make sine_power
 datasheet: venv
-	python3 -m phomlesar.datasheet --out doc/datasheet.rst
+	python3 -m phomlesar.datasheet --out doc/datasheet.rst $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 # every configuration in signoff/ is run, even after one has failed
 test: venv netlist rtl $(LAYOUTS)

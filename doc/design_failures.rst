@@ -4,7 +4,7 @@ Design failures
 Each failure met while building phomlesar, with its cause and fix. Each figure comes from a run
 of the named bench at the named corner, made on 2026-12-24 while the block was built and not
 kept; the runs are on the schematics, except where an entry names an extracted layout. The
-current figures are those of run B (Design review) and of Runs outside CI.
+current figures are those of run C (Design review) and of Runs outside CI.
 
 Comparator decisions that depended on the last one
 --------------------------------------------------
@@ -277,7 +277,8 @@ all 18 repeats over and moves X by 2 T[18] = 1.41 LSB. Three attempts were made.
 1. The model took no comparator offset, since mismatch is off. ``make typ`` gave a gap of
    1.41 LSB at this level and 0.41 LSB at 0.3526 V, where the LSB decision turned over.
 2. The post now runs the offset search on the run's own cells with a bracket of 4 mV and a
-   resolution of 10 uV (-0.262 mV at tt, -0.238 mV at ss_cold). Rerun on the folders of the 40
+   resolution of 10 uV (-0.262 mV at tt, -0.238 mV at ss_cold). The bracket is now 1 mV, which
+   saves two trials and gives the same offsets. Rerun on the folders of the 40
    convert runs of ``make corners``, every other level and corner then agrees exactly, and ss_cold at -0.152 V is left with 1.41 LSB. The residue there lies 3 uV
    on the other side of the measured threshold.
 3. A search to 1 uV at ss_cold stops at -0.2383 mV, where the comparator decides differently

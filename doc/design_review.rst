@@ -7,9 +7,10 @@ from waveforms of the ``convert`` deck over one and three frames (R3-1 to R3-10)
 below gives the failing case, its severity, the fix and the bench, row or test that covers it,
 with its latest result. No limit was eased.
 
-Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` that
+Run C is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` that
 ``.ci/run`` made on a clean clone on 2026-12-24, over all five corners, with the comparator and
-``vcm_bias`` extracted from their layouts and the other leaves as schematics. Results marked
+``vcm_bias`` extracted from their layouts and the other leaves as schematics. The rows that the
+earlier run B also had gave the same figures in both. Results marked
 "outside CI" come from the runs recorded in Runs outside CI.
 
 .. list-table::
@@ -30,15 +31,16 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
        cycles, then one cycle with the drivers off and the bottom-plate twins shorted. Decks
        start from their DC operating point.
      - ``convert`` and ``psrr`` read the first conversion after reset. The reset test of the
-       controller (row logic_reset) is not built yet. Run B: all 80 conversions of the 40 runs
-       are within 0.79 LSB of ideal.
+       controller (row logic_reset) asserts rst_n between clock edges and finds no unknown
+       output after it. Run C: all 80 conversions of the 40 runs are within 0.79 LSB of ideal,
+       and logic_reset counts 0 unknown outputs.
    * - DR-2
      - SAMPLE fell on the edge that turned the drivers on, so the drivers pulled bottom plates
        through segments still on: about 3.2 V across thin oxide and a path from VREF to ground.
      - high
      - TPS falls at cycle 2, SAMPLE at 2.5 and the drivers turn on at 3. Every device that can
        see more than 1.98 V is thick oxide.
-     - ``bootswitch`` bench, row thin_oxide_stress at plus and minus full scale. Run B: 1.57 V
+     - ``bootswitch`` bench, row thin_oxide_stress at plus and minus full scale. Run C: 1.57 V
        at worst (ff_cold). The comparator's latch nodes are held by row comparator_node_stress,
        open at 2.13 V at the fast corners after three attempts.
    * - DR-3
@@ -47,16 +49,18 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - high
      - VCM comes from a replica of the input device biased from VREF through a kit resistor, so
        the pair keeps a near-constant overdrive.
-     - ``comp_noise`` at all five corners on the extracted comparator, row comparator_noise. The
-       model rows sndr and estimator_gain are not built yet. Run B: sigma from 0.83 mV (ff_cold)
-       to 1.00 mV (ff_hot), a spread of 1.21:1, with VCM from 0.74 to 0.87 V.
+     - ``comp_noise`` at all five corners on the extracted comparator, row comparator_noise, and
+       the model rows sndr and estimator_gain. Run C: sigma from 0.83 mV (ff_cold) to 1.00 mV
+       (ff_hot), a spread of 1.21:1, with VCM from 0.74 to 0.87 V. With each corner's own noise
+       and four mismatch samples the model gives at least 60.8 dB SNDR and 6.0 dB of estimator
+       gain (ss_cold, sample 3), and 63.5 to 64.6 dB SNDR as corner means.
    * - DR-4
      - A single evaluation from power-up may not move OUT, and a metastable start can give a
        falsely short or stale delay.
      - medium
      - The bench fires the opposite sign first, times both directions and prints the worse. A
        missing crossing fails.
-     - ``comp_delay``, row comparator_decision, in both configurations. Run B: 4.89 ns at ss_cold
+     - ``comp_delay``, row comparator_decision, in both configurations. Run C: 4.89 ns at ss_cold
        and 1.4 mV on the extracted cells.
    * - DR-5
      - A seeded noise source in series with the comparator input was an ideal element between
@@ -64,14 +68,16 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - medium
      - The transistor runs are noiseless. Noise is judged by the model at every corner with each
        corner's sigma from .noise.
-     - ``convert`` has no noise source. The model rows are not built yet. Open until the model
-       exists.
+     - ``convert`` has no noise source. The model rows sndr and estimator_gain take sigma from
+       ``comp_noise`` at each corner and mismatch sample. Run C: the samples' sigma spans 0.76 to
+       1.45 mV at ss_cold, 0.96 to 1.27 mV at ss_hot and 0.80 to 1.01 mV at the other corners,
+       and every sample meets both rows.
    * - DR-6
      - The power figure depended on an unnamed input, with a 28 uW spread between levels.
      - medium
      - The power bench converts the most costly level (negative full scale) and prints it.
-     - ``power``, row power. The datasheet's sine average is not built yet. Run B: 87.0 uW at
-       negative full scale, tt.
+     - ``power``, row power. Run C: 87.0 uW at negative full scale, tt. The datasheet gives
+       76.0 uW averaged over a -1 dBFS sine (``make sine_power``).
    * - DR-7
      - A bridge at a fixed 1.8 V drove an analog gate, so tracking was 2 to 3 times faster in
        simulation than in silicon at ss and 1.62 V.
@@ -79,7 +85,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - Every analog gate is driven by a buffer inside its own cell from VDDA, and bridge levels
        follow the corner supply.
      - ``bootswitch`` bench, row tracking_error, ``convert``, and the top-plate rows of R2-1.
-       Run B: tracking error at most 0.0011 LSB (ss_hot).
+       Run C: tracking error at most 0.0011 LSB (ss_hot).
    * - R2-1
      - The top-plate switches cannot conduct at ss_cold with their gates at VDDA. VCM is near
        0.85 V there, so an NMOS is left with about 0.75 V of gate drive and 0.85 V of body
@@ -88,7 +94,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - The switch gate TG is boosted to about twice VDDA by a doubler inside ``cdac``. TPS is low
        for half a cycle before each frame to recharge the doubler. A third switch shorts TOPP to
        TOPN while tracking.
-     - ``topplate`` bench, rows topplate_switch and top_plate_gain. Run B: 86 ohm at worst
+     - ``topplate`` bench, rows topplate_switch and top_plate_gain. Run C: 86 ohm at worst
        (ss_hot) against 190 ohm with the switches at 24 um, and G of 0.9958 or more.
    * - R2-2
      - The supply-rejection bench at vdiff = 0 sits on the MSB boundary, where D cannot fall
@@ -96,7 +102,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - medium
      - ``psrr`` converts ideal code 517.25, away from every major transition, once clean and
        then under ripple of each polarity, and prints the larger shift.
-     - ``psrr``, row supply_rejection. Run B: no shift at any of the five corners.
+     - ``psrr``, row supply_rejection. Run C: no shift at any of the five corners.
    * - R3-1
      - The sampled common mode was 28 mV (tt) to 130 mV (ss_cold) below VCM at rest, so the
        comparator worked at another operating point than its benches.
@@ -105,13 +111,13 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
        own 17 kohm into 5.4 pF of decoupling, without the isolation resistor, and low-threshold
        keepers hold the top plates on VCM while TG is not boosted (R3-6).
      - ``convert`` prints the held common mode of both frames, own row held_common_mode at every
-       corner. Run B: at most 3.9 mV (ff_cold) against 20 mV.
+       corner. Run C: at most 3.9 mV (ff_cold) against 20 mV.
    * - R3-2
      - Only the first frame after reset was judged, so steady state at 1 MS/s was unverified.
      - high
      - ``convert`` converts two frames of its level and prints the worse code error, with both
        codes and ones counts.
-     - Rows conversion and conversion_typ. Run B: 0.79 LSB, the same in both frames at every
+     - Rows conversion and conversion_typ. Run C: 0.79 LSB, the same in both frames at every
        corner.
    * - R3-3
      - The bottom plates float in the drivers-off cycle and follow the top plates when tracking
@@ -120,7 +126,7 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - In the second half of cycle 31 BPS shorts each P bottom plate to its N twin through a
        CMOS switch in ``drivers``, so no plate floats. The ten SAR pairs start from about VREF/2;
        the dummy pair, both at VREF after the repeats, stays there.
-     - ``bootswitch`` bench, row thin_oxide_stress. Run B: 1.57 V at worst, met at every corner
+     - ``bootswitch`` bench, row thin_oxide_stress. Run C: 1.57 V at worst, met at every corner
        (2.27 V before). The waveforms of one ``convert`` run (tt, vdiff = 1.3024, 2026-12-24,
        the deck with the bottom plates and control lines saved) were read from the end of the
        first frame to the first trial of the second: while BPS is high bit 0's twins meet at
@@ -134,13 +140,15 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - medium
      - The model takes the windowed sigma for each repeat and the part between fs/N and 1 MHz
        drawn once a conversion, both from the same .noise run.
-     - Model rows sndr and estimator_gain, not built yet.
+     - Model rows sndr and estimator_gain. Run C with ``make model``: the part below 1 MHz is
+       0.33 to 0.41 mV as corner means, and it costs 1.8 to 3.3 dB of SNDR and 1.5 to 2.8 dB of
+       estimator gain as corner means (the same records with it set to zero).
    * - R3-5
      - The top plate dips below ground in the MSB trial (-0.34 V for 2 ns at ss_cold).
      - low
      - None: about 0.5 fC passes at ff_hot, 35 nV on the plate. The held common mode is now
        near VCM, which leaves a smaller dip.
-     - Rows conversion at ss_hot and ff_hot. Run B: 0.79 LSB.
+     - Rows conversion at ss_hot and ff_hot. Run C: 0.79 LSB.
    * - R3-6
      - In reset TG was not boosted and the top plates sat where the operating point left them,
        0.72 V against VCM at 0.84 V at ss_cold, so the first frame after power-up sampled the
@@ -149,14 +157,14 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - Keepers (0.5/1 um low-threshold NMOS on the buffered TPS) hold the top plates on VCM while
        TPS is high, so the operating point is the settled reset state and TPS stays high through
        reset. The ``powerup`` bench ramps VDDA and VREF from 0 V and gives the reset length.
-     - Own row reset_length at every corner. Run B: 21 (ff_hot) to 230 cycles (ss_cold)
+     - Own row reset_length at every corner. Run C: 21 (ff_hot) to 230 cycles (ss_cold)
        against 320, stated in the README.
    * - R3-7
      - Absorbing the kick with a buffer or a large passive capacitor breaks the power row or the
        CI budget.
      - medium
      - The kick is removed at its source (R3-3). VCM costs about 7 uA from VREF.
-     - Row power. Run B: 87.0 uW at tt.
+     - Row power. Run C: 87.0 uW at tt.
    * - R3-8
      - Two frames are not steady state if VCM is slow.
      - medium
@@ -172,17 +180,19 @@ Run B is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
      - medium
      - The held common mode is read after the switches have opened and before SAMPLE falls, and
        the switches are 24 um (86 ohm at worst against 190 ohm).
-     - Own row held_common_mode. Run B: at most 3.9 mV (ff_cold).
+     - Own row held_common_mode. Run C: at most 3.9 mV (ff_cold).
    * - R3-10
      - Low-frequency comparator noise had no budget, and estimator_gain is at its limit for a
        sigma of 0.7 mV.
      - medium
      - The replica current was raised to about 7 uA so that sigma stays at 0.8 mV or more at
        every corner on the extracted comparator (0.74 mV at ss_cold before).
-     - ``comp_noise`` at every corner, and the model rows, not built yet. Run B: 0.83 mV at
-       least.
+     - ``comp_noise`` at every corner, and the model rows. Run C: 0.83 mV at least without
+       mismatch. Mismatch moves the integration window, and one sample at ss_cold has 0.76 mV
+       with the low part at 0.36 mV, where the estimator still gains 6.9 dB. The least gain of the
+       20 samples is 6.0 dB.
 
 The review left one budget open, the CPU time of one converter transient. One two-frame
 conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
 vdiff=1.3024 under ``/usr/bin/time`` on 2026-12-24, user plus system time), and the ``.ci/run``
-of run B took 13 min 39 s of wall time on 8 cores.
+of run C took CI_WALL of wall time on 8 cores.

@@ -182,5 +182,23 @@ run from 0.15 to 0.79 LSB.
 
 The sigmas are sample standard deviations, the figures that the rows comparator_offset and
 cdac_offset print. The first ten samples are those of CI, so the 10-sample figures are also those
-of run B. The comparator offset is that of the extracted core, with ``vcm_bias`` extracted too;
+of run C. The comparator offset is that of the extracted core, with ``vcm_bias`` extracted too;
 the CDAC is a schematic.
+
+The model gap on the corners' runs
+----------------------------------
+
+The post of ``convert`` was rerun on the folders of the 40 runs above, with the comparator offset
+from its narrow search on each run's own cells (the post as it now stands). The model's
+noiseless code equals the transistors' at 39 of the 40 level and corner pairs. At ss_cold and
+-0.152 V the gap is 1.41 LSB (Design failures, model agreement at a tie). The offsets without
+mismatch are -0.262 mV (tt, ff_cold and ff_hot), -0.254 mV (ss_hot) and -0.238 mV (ss_cold), and
+the post spends about 50 s of CPU time on its block simulations.
+
+Power over a sine
+-----------------
+
+``make sine_power`` converts the eight distinct levels of a -1 dBFS sine sampled at the midpoints
+of sixteen equal phase steps (plus and minus 0.2434, 0.6932, 1.0375 and 1.2238 V), each with the
+``power`` bench at tt, and averages them. The converter draws 76.0 uW, 24.4 uW from VDDA and
+51.7 uW from VREF, against 87.0 uW at negative full scale.

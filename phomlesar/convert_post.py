@@ -54,7 +54,7 @@ def model_gap(result, code_model):
 # Without mismatch the comparator offset is a fraction of a millivolt, so its search starts
 # from a narrow bracket. It must be fine, because a level 0.09 LSB from a threshold turns every
 # repeat over when the offset moves 0.25 mV.
-OFFSET_SEARCH = {"offset_span": 4e-3, "offset_step": 10e-6}
+OFFSET_SEARCH = {"offset_span": 1e-3, "offset_step": 10e-6}
 
 
 def run_model(directory, vdiff, vref):

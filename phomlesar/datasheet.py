@@ -4,6 +4,7 @@ import argparse
 import datetime
 import json
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -143,12 +144,23 @@ def row_names(config_paths):
     return names
 
 
+def open_rows(path):
+    """{configuration: row names} of the spec rows in the pending list."""
+    rows = {}
+    for line in codes.read_text(path).splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            rows.setdefault(parts[0], set()).add(parts[2])
+    return rows
+
+
 def run_date(report):
     stamp = datetime.datetime.fromtimestamp(Path(report).stat().st_mtime, datetime.timezone.utc)
     return stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def characteristics(signoff_folder, config_folder):
+def characteristics(signoff_folder, config_folder, run_name=None):
     result = []
     for config in CONFIGS:
         folder = Path(signoff_folder) / config
@@ -156,13 +168,17 @@ def characteristics(signoff_folder, config_folder):
         if report.get("release") or report.get("verdict") not in ("PASS", "OPEN"):
             raise ReadError(f"{folder}: verdict {report.get('verdict')} is not that of a whole run")
         names = row_names([Path(config_folder) / f"{config}.toml"])
-        run = f"signoff run of {config}, {run_date(folder / 'report.json')}"
+        run = f"{run_name}, {config}" if run_name else f"signoff run of {config}, {run_date(folder / 'report.json')}"
         for row in read_table(folder / "spec" / "table.md"):
             name = names.get(row["Row"])
             if name is None:
                 raise ReadError(f"{folder}: row {row['Row']!r} is not in the configuration")
             result.append({"config": config, "name": name, "run": run, **row})
     return result, report
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=96)
 
 
 def rst_table(header, rows):
@@ -183,7 +199,7 @@ def figure_text(row):
 
 
 def write(args):
-    rows, _ = characteristics(args.signoff, args.config)
+    rows, _ = characteristics(args.signoff, args.config, args.run_name)
     comparator = json.loads(codes.read_text(Path(args.signoff) / "comparator" / "report.json"))
     layout = comparator.get("figures", {})
     for key in ("comparator.area_um2", "comparator.wiring_fF", "vcm_bias.area_um2"):
@@ -201,10 +217,14 @@ def write(args):
     charge_pc = full_scale["p_vref_uw"] / codes.VREF  # uW over V at 1 MS/s is pC a conversion
     sine_charge_pc = power["p_vref_uw"] / codes.VREF
 
+    pending = open_rows(args.pending)
     table_rows = []
     for row in rows:
         status = row["Status"].replace(" on the schematic", "")
-        table_rows.append([row["name"], row["Limit"], figure_text(row), row["Where"] or "",
+        if row["name"] in pending.get(row["config"], set()):
+            status += ", open"
+        limit = f"{row['Limit']} {row['Unit']}".strip() if row["Limit"] != "no limit" else row["Limit"]
+        table_rows.append([row["name"], limit, figure_text(row), row["Where"] or "",
                            SOURCES.get(row["name"], "see the row"), status, row["run"]])
 
     sections = [
@@ -237,15 +257,15 @@ def write(args):
         "Reset and reference",
         "-------------------",
         "",
-        f"Reset must be held for at least {float(reset_row['Worst']):.0f} clock cycles after VDDA and VREF",
-        f"reach their final values ({reset_row['Where']}, the worst corner of the power-up bench) before",
-        "the first conversion, which is then valid.",
+        paragraph(f"Reset must be held for at least {float(reset_row['Worst']):.0f} clock cycles after VDDA and "
+                  f"VREF reach their final values ({reset_row['Where']}, the worst corner of the power-up bench) "
+                  "before the first conversion, which is then valid."),
         "",
-        f"The reference delivers {charge_pc:.1f} pC a conversion at negative full scale, the most costly",
-        f"level ({full_scale['vdiff_v']:g} V, {full_scale['p_vref_uw']:.1f} uW at 1 MS/s), and {sine_charge_pc:.1f} pC",
-        f"averaged over a -1 dBFS sine. Averaged over the same sine, the converter draws {power['p_uw']:.1f} uW",
-        f"({power['p_vdda_uw']:.1f} uW from VDDA and {power['p_vref_uw']:.1f} uW from VREF, typical corner,",
-        "``make sine_power``).",
+        paragraph(f"The reference delivers {charge_pc:.1f} pC a conversion at negative full scale, the most "
+                  f"costly level ({full_scale['vdiff_v']:g} V, {full_scale['p_vref_uw']:.1f} uW at 1 MS/s), and "
+                  f"{sine_charge_pc:.1f} pC averaged over a -1 dBFS sine. Averaged over the same sine, the "
+                  f"converter draws {power['p_uw']:.1f} uW ({power['p_vdda_uw']:.1f} uW from VDDA and "
+                  f"{power['p_vref_uw']:.1f} uW from VREF, typical corner, ``make sine_power``)."),
         "",
         "Characteristics",
         "---------------",
@@ -276,8 +296,9 @@ def write(args):
         "Layout",
         "------",
         "",
-        f"The comparator core and its clock buffers are drawn in {layout['comparator.area_um2']:.1f} um2 with",
-        f"{layout['comparator.wiring_fF']:.1f} fF of wiring, and ``vcm_bias`` in {layout['vcm_bias.area_um2']:.0f} um2.",
+        paragraph(f"The comparator core and its clock buffers are drawn in {layout['comparator.area_um2']:.1f} um2 "
+                  f"with {layout['comparator.wiring_fF']:.1f} fF of wiring, and ``vcm_bias`` in "
+                  f"{layout['vcm_bias.area_um2']:.0f} um2. Both are extracted for every converter bench."),
         "",
         ".. image:: comparator_layout.png",
         "",
@@ -296,7 +317,9 @@ def main(argv=None):
     parser.add_argument("--sine-power", default="build/sine_power/average.txt")
     parser.add_argument("--power-log", default="build/signoff/phomlesar/spec/power/tt/run.log")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--run-name", help="what the sign-off runs are called in the table, such as run C")
     args = parser.parse_args(argv)
     try:
         write(args)

@@ -10,6 +10,10 @@ CYCLES = 127
 AMPLITUDE_DBFS = -1.0
 MODEL_SEED = 7130
 
+# The offset moves every code alike, and a millivolt of error in it moves the noise at its
+# operating point by 1.3 % (ss_cold, sample 3), so a coarse search saves four trials.
+OFFSET_SEARCH = {"offset_span": 0.4, "offset_step": 1e-3}
+
 
 def record_seed(sample, corner):
     # one stream per corner and sample, the same on every run
@@ -42,7 +46,7 @@ def bench(points):
     sample = int(codes.environment_number("SIGNOFF_SEED"))
     parts = blocks.simulate_blocks(header, netlist, directory / "blocks",
                                    codes.environment_number("SIGNOFF_TEMP"),
-                                   codes.environment_number("SIGNOFF_VREF"))
+                                   codes.environment_number("SIGNOFF_VREF"), search=OFFSET_SEARCH)
     seed = record_seed(sample, corner)
     _, figures = run_record(parts, points, seed)
     figures.update(block_figures(parts))

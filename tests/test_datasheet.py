@@ -41,3 +41,9 @@ def test_rows_are_named_from_the_configuration_and_its_include(tmp_path):
 def test_a_missing_report_fails(tmp_path):
     with pytest.raises(ReadError):
         datasheet.characteristics(tmp_path, tmp_path)
+
+
+def test_open_rows_come_from_the_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\nx:spec:power  unmet\nx:spec:held  unmet\ny:drc  open\ndatasheet  not built\n")
+    assert datasheet.open_rows(path) == {"x": {"power", "held"}}
