@@ -195,4 +195,6 @@ earlier run B also had gave the same figures in both. Results marked
 The review left one budget open, the CPU time of one converter transient. One two-frame
 conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
 vdiff=1.3024 under ``/usr/bin/time`` on 2026-12-24, user plus system time), and the ``.ci/run``
-of run C took CI_WALL of wall time on 8 cores.
+of run C took 32 min 42 s of wall time on 8 cores, over the 30 minutes that CI aims at: the
+model gap in every ``convert`` post, the model bench and the planted CDAC fault, which reruns the
+model at every corner and sample with two workers (641 s), take most of the rise.

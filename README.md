@@ -120,7 +120,8 @@ memory of the last decision, so the noiseless repeats turn over and the gap is 2
 (Design failures, model agreement at a tie). One two-frame conversion (2.2 us) took 103 s of CPU
 time at tt and 95 s at ss_cold (`signoff sim signoff/phomlesar.toml convert --corner tt --at
 vdiff=1.3024` under `/usr/bin/time`, user plus system time), and its post spends about 50 s more
-on the model's block simulations. The `.ci/run` of run C took CI_WALL of wall time on 8 cores.
+on the model's block simulations. The `.ci/run` of run C took 32 min 42 s of wall time on 8 cores (make test 1958 s, of which
+the planted faults took 641 s), over the 30 minutes that CI aims at.
 The codes at the eight levels, with the model's, are printed by `make typ`.
 
 The untrimmed comparator offset is large, because the input pair and the latch are near minimum
