@@ -174,7 +174,7 @@ def characteristics(signoff_folder, config_folder, run_name=None):
             if name is None:
                 raise ReadError(f"{folder}: row {row['Row']!r} is not in the configuration")
             result.append({"config": config, "name": name, "run": run, **row})
-    return result, report
+    return result
 
 
 def paragraph(text):
@@ -199,7 +199,7 @@ def figure_text(row):
 
 
 def write(args):
-    rows, _ = characteristics(args.signoff, args.config, args.run_name)
+    rows = characteristics(args.signoff, args.config, args.run_name)
     comparator = json.loads(codes.read_text(Path(args.signoff) / "comparator" / "report.json"))
     layout = comparator.get("figures", {})
     for key in ("comparator.area_um2", "comparator.wiring_fF", "vcm_bias.area_um2"):
