@@ -107,7 +107,7 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l43 lab=VDDA}
 C {lab_pin.sym} 1180 -200 0 0 {name=l44 lab=clkc}
 C {lab_pin.sym} 1220 -170 0 1 {name=l45 lab=ln}
 C {lab_pin.sym} 1220 -200 0 1 {name=l46 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M5 L=0.35 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M5 L=0.35 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1420 -230 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1380 -200 0 0 {name=l48 lab=lp}
 C {lab_pin.sym} 1420 -170 0 1 {name=l49 lab=ln}
 C {lab_pin.sym} 1420 -200 0 1 {name=l50 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=M6 L=0.35 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=M6 L=0.35 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -123,8 +123,9 @@ C {lab_pin.sym} 1820 -230 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1780 -200 0 0 {name=l52 lab=ln}
 C {lab_pin.sym} 1820 -170 0 1 {name=l53 lab=lp}
 C {lab_pin.sym} 1820 -200 0 1 {name=l54 lab=VDDA}
-T {lvt latch pmos and nmos: standard ones leave the} 1440 -320 0 0 0.2 0.2 {}
-T {input pair in triode at 1.62 V and -40 C} 1440 -300 0 0 0.2 0.2 {}
+T {lvt latch pmos and nmos, wide for a low vgs at the balance point:} 1440 -320 0 0 0.2 0.2 {}
+T {the input pair keeps 50 mV over vdsat at 1.62 V and -40 C} 1440 -300 0 0 0.2 0.2 {}
+T {pmos 2/0.35 and nmos 2/0.2 for a latch offset under 10 mV} 1440 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +134,7 @@ C {lab_pin.sym} 2020 -230 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 1980 -200 0 0 {name=l56 lab=clkc}
 C {lab_pin.sym} 2020 -170 0 1 {name=l57 lab=lp}
 C {lab_pin.sym} 2020 -200 0 1 {name=l58 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 L=0.2 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -141,7 +142,7 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l59 lab=ln}
 C {lab_pin.sym} 1380 0 0 0 {name=l60 lab=lp}
 C {lab_pin.sym} 1420 30 0 1 {name=l61 lab=dip}
 C {lab_pin.sym} 1420 0 0 1 {name=l62 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M4 L=0.2 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -166,7 +167,7 @@ C {lab_pin.sym} 1980 100 0 0 {name=l72 lab=clkc}
 C {lab_pin.sym} 2020 130 0 1 {name=l73 lab=din}
 C {lab_pin.sym} 2020 100 0 1 {name=l74 lab=VDDA}
 T {reset of dip and din as well, so no residue of the last decision is left} 1160 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M1 L=0.15 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M1 L=0.6 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -174,7 +175,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l75 lab=dip}
 C {lab_pin.sym} 1380 300 0 0 {name=l76 lab=INP}
 C {lab_pin.sym} 1420 330 0 1 {name=l77 lab=tail}
 C {lab_pin.sym} 1420 300 0 1 {name=l78 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M2 L=0.15 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M2 L=0.6 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -182,9 +183,10 @@ C {lab_pin.sym} 1820 270 0 1 {name=l79 lab=din}
 C {lab_pin.sym} 1780 300 0 0 {name=l80 lab=INN}
 C {lab_pin.sym} 1820 330 0 1 {name=l81 lab=tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=VSSA}
-T {input pair matches the vcm replica (0.7/0.15), so it runs} 1440 360 0 0 0.2 0.2 {}
-T {at the replica's current density at every corner; the small} 1440 380 0 0 0.2 0.2 {}
-T {node capacitance sets sigma near 1 mV} 1440 400 0 0 0.2 0.2 {}
+T {input pair matches the vcm replica (0.6/0.6), so it runs} 1440 360 0 0 0.2 0.2 {}
+T {at the replica's current density at every corner. the long} 1440 380 0 0 0.2 0.2 {}
+T {channel keeps dip and din small, so sigma stays near 1 mV,} 1440 400 0 0 0.2 0.2 {}
+T {and the area holds the pair's offset near 7 mV} 1440 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MT L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -31,7 +31,7 @@ C {lab_pin.sym} 0 350 0 1 {name=l2_5 lab=VCM}
 C {lab_pin.sym} -20 320 0 0 {name=l3_5 lab=VSSA}
 T {about 7 uA from vref: the pair's overdrive keeps sigma at or above 0.8 mV at ss, -40 C} 40 -60 0 0 0.2 0.2 {}
 T {84 um in five segments, each shortened for the extra heads} 40 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.15 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.6 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l4 lab=VCM}
 C {lab_pin.sym} 180 100 0 0 {name=l5 lab=VCM}
 C {lab_pin.sym} 220 130 0 1 {name=l6 lab=rept}
 C {lab_pin.sym} 220 100 0 1 {name=l7 lab=VSSA}
-T {one comparator input device, so the pair runs at its current density} 260 60 0 0 0.2 0.2 {}
+T {one comparator input device at its own W and L, so the pair runs at its current density} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MREPT L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
