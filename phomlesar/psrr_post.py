@@ -1,12 +1,24 @@
 from phomlesar import codes
 
-FRAMES = ("clean_", "rising_", "falling_")
+# worst_frame numbers the deck's ripple frames from 1 in this order, and of equal shifts it
+# gives the first.
+RIPPLE_FRAMES = ("cycle3_rising", "cycle3_falling", "cycle4_rising", "cycle4_falling",
+                 "sampling_rising", "sampling_falling")
 
 
 def shift(log_text, vdd):
-    clean, rising, falling = (codes.read_frame(log_text, prefix, vdd) for prefix in FRAMES)
-    return {"code_clean": clean, "code_rising": rising, "code_falling": falling,
-            "code_shift_lsb": max(abs(rising - clean), abs(falling - clean))}
+    clean = codes.read_frame(log_text, "clean_", vdd)
+    result = {"code_clean": clean}
+    worst_frame, worst_shift = 0, -1.0
+    for number, frame in enumerate(RIPPLE_FRAMES, start=1):
+        code = codes.read_frame(log_text, f"{frame}_", vdd)
+        result[f"code_{frame}"] = code
+        if abs(code - clean) > worst_shift:
+            worst_frame, worst_shift = number, abs(code - clean)
+
+    result["code_shift_lsb"] = worst_shift
+    result["worst_frame"] = worst_frame
+    return result
 
 
 if __name__ == "__main__":

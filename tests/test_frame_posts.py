@@ -13,36 +13,65 @@ def frame_lines(prefix, x, dvalid=True, vdd=VDD):
     return lines
 
 
-def psrr_log(clean, rising, falling):
-    return "\n".join(frame_lines("clean_", clean) + frame_lines("rising_", rising) + frame_lines("falling_", falling))
+def psrr_log(clean, ripple):
+    lines = frame_lines("clean_", clean)
+    for frame, code in zip(psrr_post.RIPPLE_FRAMES, ripple):
+        lines += frame_lines(f"{frame}_", code)
+    return "\n".join(lines)
 
 
-def test_psrr_known_shift():
-    result = psrr_post.shift(psrr_log(517.25, 518.40625, 516.546875), VDD)
+def test_psrr_known_codes():
+    ripple = [517.25, 516.546875, 517.25, 518.40625, 517.265625, 517.25]
+    result = psrr_post.shift(psrr_log(517.25, ripple), VDD)
     assert result["code_clean"] == 517.25
+    assert result["code_cycle3_falling"] == 516.546875
+    assert result["code_cycle4_falling"] == 518.40625
+    assert result["code_sampling_rising"] == 517.265625
     assert result["code_shift_lsb"] == pytest.approx(1.15625, abs=1e-9)
+    assert result["worst_frame"] == 4
 
 
-@pytest.mark.parametrize("rising, falling", [(519.0, 516.75), (516.75, 519.0)])
-def test_psrr_takes_the_larger_shift_in_either_order(rising, falling):
-    assert psrr_post.shift(psrr_log(517.25, rising, falling), VDD)["code_shift_lsb"] == pytest.approx(1.75)
+def test_psrr_without_shift():
+    result = psrr_post.shift(psrr_log(517.25, [517.25] * 6), VDD)
+    assert result["code_shift_lsb"] == 0.0
+    assert result["worst_frame"] == 1
+
+
+@pytest.mark.parametrize("ripple, worst", [
+    ([517.25, 519.0, 517.25, 517.25, 516.75, 517.25], 2),
+    ([517.25, 516.75, 517.25, 517.25, 519.0, 517.25], 5),
+    ([517.25, 517.75, 517.25, 515.5, 517.25, 517.25], 4),
+])
+def test_psrr_takes_the_largest_shift_in_any_order(ripple, worst):
+    result = psrr_post.shift(psrr_log(517.25, ripple), VDD)
+    assert result["code_shift_lsb"] == pytest.approx(1.75)
+    assert result["worst_frame"] == worst
 
 
 def test_psrr_missing_frame_fails():
-    text = "\n".join(frame_lines("clean_", 517.25) + frame_lines("rising_", 517.25))
-    with pytest.raises(ReadError, match="falling_"):
+    text = psrr_log(517.25, [517.25] * 5)
+    with pytest.raises(ReadError, match="sampling_falling_"):
         psrr_post.shift(text, VDD)
 
 
 def test_psrr_garbled_bit_fails():
-    text = psrr_log(517.25, 517.25, 517.25).replace("rising_dout3  = 0.000000e+00", "rising_dout3  = 0.0.0")
-    with pytest.raises(ReadError):
+    text = psrr_log(517.25, [517.25] * 6).replace("cycle4_rising_dout3  = 0.000000e+00",
+                                                    "cycle4_rising_dout3  = 0.0.0")
+    with pytest.raises(ReadError, match="cycle4_rising_dout3"):
         psrr_post.shift(text, VDD)
 
 
 def test_psrr_undecided_bit_fails():
-    text = psrr_log(517.25, 517.25, 517.25).replace("falling_dout0  = 0.000000e+00", "falling_dout0  = 8.100000e-01")
+    text = psrr_log(517.25, [517.25] * 6).replace("cycle3_falling_dout0  = 0.000000e+00",
+                                                    "cycle3_falling_dout0  = 8.100000e-01")
     with pytest.raises(ReadError, match="undecided"):
+        psrr_post.shift(text, VDD)
+
+
+def test_psrr_frame_without_result_fails():
+    text = psrr_log(517.25, [517.25] * 6).replace(f"sampling_rising_dvalid = {VDD:.6e}",
+                                                    "sampling_rising_dvalid = 0.000000e+00")
+    with pytest.raises(ReadError, match="sampling_rising_dvalid"):
         psrr_post.shift(text, VDD)
 
 
