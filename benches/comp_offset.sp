@@ -29,11 +29,13 @@ ren en_src EN 200
 
 cout OUT 0 10f
 
-* A mismatch sample needs the whole bracket. Without mismatch the offset is well under a
-* millivolt, and the model's agreement run narrows the search to save trials.
-.param offset_span=0.4 offset_step=50u
+* A mismatch sample needs the whole bracket, at a resolution and time step far finer than the
+* offset's spread. The row on the offset without mismatch narrows the bracket and takes 10 uV
+* and 5 ps, because a 20 ps step moves the switching point by up to 0.1 mV.
+.param offset_span=0.4 offset_step=0.25m offset_tstep=50p
 .csparam span={offset_span}
 .csparam step={offset_step}
+.csparam tstep={offset_tstep}
 
 .control
 save OUT VDDA
@@ -58,9 +60,8 @@ while high - low > resolution
   reset
   let t_end = 0
 
-  * A 2 or 10 ps step stops at a clock edge (timestep too small), and 20 ps moves the
-  * switching point by up to 0.1 mV.
-  tran 5p 125n
+  * a 2 or 10 ps step stops at a clock edge (timestep too small)
+  tran $&tstep 125n
   let trials = trials + 1
 
   * each trial's plot is destroyed after use, so a transient that stopped early or never ran
@@ -102,8 +103,9 @@ while high - low > resolution
 end
 
 let offset_mv = 1e3*(low + high)/2
+let offset_abs_mv = abs(offset_mv)
 print trials
-print offset_mv
+print offset_mv offset_abs_mv
 .endc
 
 .end
