@@ -32,7 +32,7 @@ cout OUT 0 10f
 * A mismatch sample needs the whole bracket, at a resolution and time step far finer than the
 * offset's spread. The row on the offset without mismatch narrows the bracket and takes 10 uV
 * and 5 ps, because a 20 ps step moves the switching point by up to 0.1 mV.
-.param offset_span=0.4 offset_step=0.25m offset_tstep=50p
+.param offset_span=0.4 offset_step=0.25m offset_tstep=20p
 .csparam span={offset_span}
 .csparam step={offset_step}
 .csparam tstep={offset_tstep}
