@@ -97,7 +97,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l37 lab=clkc}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSSA}
-T {long pull-down slows the reset edge, which lifts the high latch node above vdda through the cross-coupled gates} 760 260 0 0 0.2 0.2 {}
+T {long pull-down: a slower reset edge couples less charge into the high latch node, which overshoots vdda at the reset edge} 760 260 0 0 0.2 0.2 {}
 T {strongarm latch} 1200 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
