@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -52,8 +52,7 @@ class Blocks:
         return math.sqrt(2 * BOLTZMANN * (self.temp_c + CELSIUS_ZERO) / self.top_cap_f)
 
     def noiseless(self):
-        return Blocks(self.p_steps, self.n_steps, self.offset_v, 0.0, 0.0, self.top_cap_f,
-                      self.temp_c, self.vref)
+        return replace(self, sigma_v=0.0, slow_sigma_v=0.0)
 
 
 @dataclass(frozen=True)

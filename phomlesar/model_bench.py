@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from phomlesar import blocks, codes, model, spectrum
+from phomlesar import blocks, codes, model, model_runs, spectrum
 
 POINTS = 4096
 CYCLES = 127
@@ -52,11 +52,8 @@ def bench(points):
     figures.update(block_figures(parts))
 
     saved = {"corner": corner, "sample": sample, "points": points, "seed": seed,
-             "p_steps": parts.p_steps.tolist(), "n_steps": parts.n_steps.tolist(),
-             "offset_v": parts.offset_v, "sigma_v": parts.sigma_v, "slow_sigma_v": parts.slow_sigma_v,
-             "top_cap_f": parts.top_cap_f, "temp_c": parts.temp_c, "vref": parts.vref,
-             "figures": figures}
-    (directory / "model.json").write_text(json.dumps(saved, indent=1))
+             **model_runs.saved_blocks(parts), "figures": figures}
+    (directory / model_runs.RUN_FILE).write_text(json.dumps(saved, indent=1))
     return figures
 
 

@@ -2,45 +2,20 @@
 
 import argparse
 import datetime
-import json
-import re
 import sys
 import textwrap
 from pathlib import Path
 
 import numpy as np
 
-from phomlesar import codes, model, model_bench, spectrum
+from phomlesar import model_bench, spectrum
 from phomlesar.codes import ReadError
+from phomlesar.model_runs import CORNERS, read_runs
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_sample_(?P<sample>\d+)$")
 COLUMNS = [("sndr_db", "SNDR (dB)"), ("snr_db", "SNR (dB)"), ("sfdr_db", "SFDR (dB)"), ("enob", "ENOB (bit)"),
            ("sndr_db_plain", "SNDR plain (dB)"), ("snr_db_plain", "SNR plain (dB)"),
            ("sfdr_db_plain", "SFDR plain (dB)"), ("gain_db", "gain (dB)"),
            ("sigma_mv", "sigma (mV)"), ("slow_sigma_mv", "slow sigma (mV)")]
-
-
-def read_runs(bench_folder):
-    """{corner: [(sample, blocks, seed)]} from the model.json of every run folder."""
-    runs = {}
-    for folder in sorted(Path(bench_folder).iterdir()) if Path(bench_folder).is_dir() else []:
-        match = RUN_FOLDER.match(folder.name)
-        if not match:
-            continue
-        try:
-            saved = json.loads(codes.read_text(folder / "model.json"))
-            parts = model.Blocks(np.array(saved["p_steps"]), np.array(saved["n_steps"]), saved["offset_v"],
-                                 saved["sigma_v"], saved["slow_sigma_v"], saved["top_cap_f"],
-                                 saved["temp_c"], saved["vref"])
-            seed = saved["seed"]
-        except (ValueError, KeyError, TypeError) as error:
-            raise ReadError(f"{folder / 'model.json'}: {error}") from None
-        runs.setdefault(match.group("corner"), []).append((int(match.group("sample")), parts, seed))
-    missing = [corner for corner in CORNERS if corner not in runs]
-    if missing:
-        raise ReadError(f"no model runs at {', '.join(missing)} in {bench_folder}")
-    return {corner: sorted(runs[corner], key=lambda run: run[0]) for corner in CORNERS}
 
 
 def corner_figures(runs, points):
@@ -48,12 +23,12 @@ def corner_figures(runs, points):
     table, records = {}, {}
     for corner, samples in runs.items():
         figures = []
-        for sample, parts, seed in samples:
-            record, result = model_bench.run_record(parts, points, seed)
-            result.update(model_bench.block_figures(parts))
+        for run in samples:
+            record, result = model_bench.run_record(run.blocks, points, run.seed)
+            result.update(model_bench.block_figures(run.blocks))
             figures.append(result)
-            if sample == samples[0][0]:
-                records[corner] = (record, parts, result)
+            if run is samples[0]:
+                records[corner] = (record, run.blocks, result)
         table[corner] = {name: float(np.mean([result[name] for result in figures])) for name, _ in COLUMNS}
         table[corner]["samples"] = len(figures)
     return table, records
