@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/comparator.mag
 LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
 
-.PHONY: all typ corners layout crossings steady model sine_power logic cases flow datasheet test netlist venv clean
+.PHONY: all typ corners layout crossings steady model yield sine_power logic cases flow datasheet test netlist venv clean
 
 all: typ
 
@@ -90,6 +90,17 @@ N ?= 4096
 model: venv netlist $(LAYOUTS)
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/model
 	python3 -m phomlesar.model_report build/model/spec/model --points $(N) --out doc
+
+# the model at every corner and the comparator offset at tt over MC mismatch samples, outside CI
+# signoff sim ends with 1 on a missed sample too, so the report tells a failed run from the runs' tables
+# old runs are removed first so that a run that never started is not read in its place
+yield: venv netlist $(LAYOUTS)
+	rm -rf build/yield build/yield_offset
+	status=0; \
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples $(MC) --out build/yield || [ $$? = 1 ] || status=1; \
+	signoff sim $(CONFIG) comp_offset --samples $(MC) --out build/yield_offset || [ $$? = 1 ] || status=1; \
+	python3 -m phomlesar.yield_report build/yield build/yield_offset --samples $(MC) --out doc || status=1; \
+	exit $$status
 
 # power at tt averaged over a -1 dBFS sine, from the power bench at the sine's phase levels
 sine_power: venv netlist rtl $(LAYOUTS)

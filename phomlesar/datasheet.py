@@ -128,9 +128,9 @@ def read_table(path):
     return rows
 
 
-def row_names(config_paths):
-    """{about: name} of every [[spec]] row in the configurations and the files they include."""
-    names = {}
+def spec_rows(config_paths):
+    """{name: row} of every [[spec]] row in the configurations and the files they include."""
+    rows = {}
     for path in config_paths:
         try:
             config = tomllib.loads(codes.read_text(path))
@@ -138,10 +138,15 @@ def row_names(config_paths):
             raise ReadError(f"{path}: {error}") from None
         included = config.get("include")
         if included:
-            names.update(row_names([Path(path).parent.parent / included]))
+            rows.update(spec_rows([Path(path).parent.parent / included]))
         for row in config.get("spec", []):
-            names[row["about"]] = row["name"]
-    return names
+            rows[row["name"]] = row
+    return rows
+
+
+def row_names(config_paths):
+    """{about: name} of every [[spec]] row in the configurations and the files they include."""
+    return {row["about"]: name for name, row in spec_rows(config_paths).items()}
 
 
 def open_rows(path):
