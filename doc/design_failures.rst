@@ -265,6 +265,88 @@ runs the offset search first and sets the noise deck's inputs to that offset (pa
 60.6 dB (``signoff sim signoff/phomlesar.toml model --corner ss_cold``). The spread that is left
 follows the integration window, which mismatch moves from 1.1 to 2.5 ns at ss_cold.
 
+Comparator noise spread over mismatch
+-------------------------------------
+
+The model bench run outside CI at ss_cold with 40 mismatch samples (``signoff sim
+signoff/phomlesar.toml model --corner ss_cold --samples 40``) gave sample 1 a sigma of 0.76 mV,
+sample 5 2.36 mV and sample 34 3.05 mV, with SNDR of 64.6, 55.7 and 53.0 dB. The operating point
+of each sample's ``comp_noise`` deck at its own offset, on the extracted core, shows why.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - offset
+     - window
+     - input devices, current
+     - input devices, region
+   * - 1
+     - -35.5 mV
+     - 2.47 ns
+     - 2.38 and 2.08 uA
+     - both saturated, one 20 mV above its saturation voltage
+   * - 5
+     - -20.7 mV
+     - 0.90 ns
+     - 0.98 and 1.10 uA
+     - both in weak inversion, 40 mV under threshold
+   * - 34
+     - -120.7 mV
+     - 1.02 ns
+     - 0.53 and 3.27 uA
+     - one in triode (56 mV across it against 79 mV)
+
+In sample 5 the pair's thresholds stand about 50 mV above the replica's, so the VCM that the
+replica sets leaves the pair at half its current. In sample 34 the latch mismatch is balanced by
+120 mV at the input, and the side that carries the current leaves saturation. In both the
+integration window collapses to about 1 ns and sigma triples. The pair (0.7/0.15 um), the replica
+(0.7/0.15 um) and the latch (0.5/0.15 and 0.42/0.35 um) were near minimum, which also gave the
+52.4 mV offset sigma.
+
+The fix gives every device of the offset path area, and the latch room at its balance point.
+The attempts, each on the schematic with estimated wiring on the latch and drain nodes (2 fF on
+ln and lp, 1.2 fF between them, 1.5 fF on dip and din, which reproduces the extracted core's noise
+within 5 %), were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair and replica
+     - latch nmos, pmos
+     - sigma, ss_cold to ff_hot
+     - offset sigma
+     - reading
+   * - 0.7/0.6
+     - 1/0.3, 0.84/0.7
+     - 1.92 (ss_cold) to 0.66 mV (ff_cold)
+     - 12.0 mV
+     - the long pmos take 0.86 V of the 1.62 V, so the pair is in triode at ss_cold
+   * - 1.4/0.3
+     - 1/0.3, 0.84/0.7
+     - 0.50 to 1.39 mV
+     - 11.1 mV
+     - the wide pair's drains load dip and din, so sigma falls under the floor
+   * - 0.7/0.6
+     - 2/0.2, 3/0.35
+     - 0.68 to 1.23 mV
+     - 9.4 mV (7 samples)
+     - headroom restored (87 mV over saturation), sigma now follows temperature
+   * - 0.6/0.6
+     - 2/0.2, 2/0.35
+     - 0.75 to 1.28 mV
+     - 13.9 mV (40 samples)
+     - kept
+
+Without mismatch sigma now follows temperature (0.75 mV at ss_cold to 1.28 mV at ff_hot), because
+the window shortens as the latch PMOS threshold falls. The former design's flat figures came from
+a pair close to triode at ss_cold, which is what mismatch took apart. A 5 um latch PMOS lengthened
+the window at ss_cold (0.66 mV), a 1.5 um one left the pair 28 mV over saturation at ss_cold, and a
+replica current lowered by 13 % brought ss_cold to 0.73 mV, so none of these was kept. The model
+bench on the kept sizes at ss_cold (schematic, eight samples, samples 1 to 8) gave sigma from 0.73
+to 0.81 mV, SNDR from 65.4 to 65.8 dB and estimator gain from 7.5 to 8.0 dB, where sample 5 had
+missed by 4.3 dB.
+
 Model agreement at a tie
 ------------------------
 
