@@ -1,10 +1,11 @@
 """Block simulations that feed the model, run from the benches' own decks."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
 
-from phomlesar import codes
+from phomlesar import codes, estimator
 from phomlesar.cdac_mm_post import read_steps
 from phomlesar.codes import ReadError
 from phomlesar.model import Blocks
@@ -81,24 +82,39 @@ def noise_figures(text):
     return figures["sigma_mv"] * 1e-3, figures["slow_sigma_mv"] * 1e-3
 
 
-def offset_figure(text):
-    return codes.read_figures(text, ["offset_mv"])["offset_mv"] * 1e-3
+MEMORY_FIGURES = ["threshold_zero_mv", "threshold_one_mv", "offset_mv", "hysteresis_mv", "drift_lsb",
+                  "t_decide_small_ns"]
+
+
+def memory_figures(text):
+    """Offset, hysteresis and held-residue drift, in volts at the comparator input."""
+    figures = codes.read_figures(text, MEMORY_FIGURES)
+
+    # the deck derives the offset and the hysteresis from the two thresholds, so a mismatch
+    # means the log was cut or mixed with another run's
+    zero, one = figures["threshold_zero_mv"], figures["threshold_one_mv"]
+    if not (math.isclose(figures["offset_mv"], (zero + one) / 2, rel_tol=0, abs_tol=1e-6)
+            and math.isclose(figures["hysteresis_mv"], one - zero, rel_tol=0, abs_tol=1e-6)):
+        raise ReadError(f"offset {figures['offset_mv']} mV and hysteresis {figures['hysteresis_mv']} mV "
+                        f"do not follow from the thresholds {zero} mV and {one} mV")
+    return figures["offset_mv"] * 1e-3, figures["hysteresis_mv"] * 1e-3, figures["drift_lsb"] * estimator.LSB
 
 
 def simulate_blocks(header, netlist, directory, temp_c, vref, noise=True, search=None):
     """Block figures at one corner and sample: CDAC steps and top-plate capacitance, comparator
-    offset and noise. The offset search takes the deck's own bracket unless `search` narrows it.
-    Noise left out is zero, which only a noiseless model may use."""
+    offset, memory and noise. The threshold search takes the deck's own bracket unless `search`
+    sets it. Noise left out is zero, which only a noiseless model may use."""
     directory = Path(directory)
     p_steps, n_steps, top_cap = cdac_figures(simulate("cdac_mm", header, netlist, directory))
     sigma = slow_sigma = 0.0
-    offset_v = offset_figure(simulate("comp_offset", header, netlist, directory, search))
+    offset_v, hysteresis_v, drift_v = memory_figures(simulate("comp_memory", header, netlist, directory,
+                                                              search))
 
     # noise where the held residue puts the comparator: at its own offset
     if noise:
         sigma, slow_sigma = noise_figures(simulate("comp_noise", header, netlist, directory,
                                                    {"offset_in": offset_v}))
-    return Blocks(p_steps, n_steps, offset_v, sigma, slow_sigma, top_cap, temp_c, vref)
+    return Blocks(p_steps, n_steps, offset_v, hysteresis_v, drift_v, sigma, slow_sigma, top_cap, temp_c, vref)
 
 
 def environment_header():

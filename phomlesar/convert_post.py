@@ -51,9 +51,9 @@ def model_gap(result, code_model):
     return {"code_model": code_model, "model_gap_lsb": gap}
 
 
-# Without mismatch the comparator offset is a fraction of a millivolt, so its search starts
-# from a narrow bracket. It must be fine, because a level 0.09 LSB from a threshold turns every
-# repeat over when the offset moves 0.25 mV.
+# Without mismatch the comparator thresholds lie a fraction of a millivolt from zero, so their
+# search starts from a narrow bracket. It must be fine, because a level 0.09 LSB from a threshold
+# turns every repeat over when the threshold moves 0.25 mV.
 OFFSET_SEARCH = {"offset_span": 1e-3, "offset_step": 10e-6}
 
 

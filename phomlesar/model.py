@@ -14,11 +14,17 @@ MID_SCALE = 1 << (SAR_BITS - 1)
 
 @dataclass(frozen=True)
 class Blocks:
-    """Block figures of one corner and mismatch sample, all in volts, farads and Celsius."""
+    """Block figures of one corner and mismatch sample, all in volts, farads and Celsius.
+
+    The hysteresis is the comparator's threshold after a 1 less its threshold after a 0, and the
+    drift is the change of the held residue at the comparator input from the first repeat to the
+    last, both from the comp_memory bench. A caller with no simulation passes zero for both."""
 
     p_steps: np.ndarray
     n_steps: np.ndarray
     offset_v: float
+    hysteresis_v: float
+    drift_v: float
     sigma_v: float
     slow_sigma_v: float
     top_cap_f: float
@@ -33,7 +39,8 @@ class Blocks:
             object.__setattr__(self, name, steps)
         if not (np.all(self.p_steps < 0) and np.all(self.n_steps > 0)):
             raise ReadError("P steps must be negative and N steps positive")
-        for name in ("offset_v", "sigma_v", "slow_sigma_v", "top_cap_f", "temp_c", "vref"):
+        for name in ("offset_v", "hysteresis_v", "drift_v", "sigma_v", "slow_sigma_v", "top_cap_f",
+                     "temp_c", "vref"):
             if not math.isfinite(getattr(self, name)):
                 raise ReadError(f"{name} = {getattr(self, name)} is not finite")
         if self.sigma_v < 0 or self.slow_sigma_v < 0:
@@ -51,6 +58,10 @@ class Blocks:
         """Differential kT/C noise frozen on the top plates when the top-plate switches open."""
         return math.sqrt(2 * BOLTZMANN * (self.temp_c + CELSIUS_ZERO) / self.top_cap_f)
 
+    def threshold(self, last):
+        """Comparator threshold after the decision `last`: half the hysteresis about the offset."""
+        return self.offset_v + np.where(last, 0.5, -0.5) * self.hysteresis_v
+
     def noiseless(self):
         return replace(self, sigma_v=0.0, slow_sigma_v=0.0)
 
@@ -62,8 +73,13 @@ class Record:
     code_x: np.ndarray
 
 
-def convert(vdiff, blocks, rng=None, table=None):
-    """SAR search, repeats and estimate for each input level; no noise without rng."""
+def convert(vdiff, blocks, rng=None, table=None, previous=0):
+    """SAR search, repeats and estimate for each input level; no noise without rng.
+
+    The levels are converted in order, and every decision is taken against the threshold left by
+    the comparator's decision before it. The first decision of a conversion follows the last
+    repeat of the conversion before, because CMP_EN is low from cycle 31 to cycle 2 and the SR
+    latch holds OUT through those cycles. `previous` is the decision before the first level."""
     vdiff = np.atleast_1d(np.asarray(vdiff, dtype=float))
     count = vdiff.size
     if table is None:
@@ -74,28 +90,45 @@ def convert(vdiff, blocks, rng=None, table=None):
     trial_levels = thresholds(blocks.p_steps, blocks.n_steps, blocks.vref, dummy_p=0, dummy_n=1)
     held_levels = thresholds(blocks.p_steps, blocks.n_steps, blocks.vref, dummy_p=1, dummy_n=1)
 
-    # noise common to one conversion: kT/C on the top plates and the comparator below 1 MHz
+    # noise common to one conversion (kT/C on the top plates and the comparator below 1 MHz),
+    # then each decision's own, drawn once so that every pass below sees the same record
+    decisions = SAR_BITS + estimator.REPEATS
     common = np.zeros(count)
+    fast = np.zeros((decisions, count))
     if rng is not None:
         common = rng.normal(0.0, blocks.ktc_v, count) + rng.normal(0.0, blocks.slow_sigma_v, count)
+        fast = rng.normal(0.0, blocks.sigma_v, (decisions, count))
 
-    def decide(levels):
-        margin = blocks.gain * (vdiff - levels) + common - blocks.offset_v
-        if rng is not None:
-            margin = margin + rng.normal(0.0, blocks.sigma_v, count)
-        return margin > 0
+    def decide(levels, index, last, drift=0.0):
+        margin = blocks.gain * (vdiff - levels) + common + drift - blocks.threshold(last)
+        return margin + fast[index] > 0
 
-    # ten decisions, MSB first
-    code = np.full(count, MID_SCALE)
-    for bit in range(SAR_BITS - 1, -1, -1):
-        trial = 1 << bit
-        keep = decide(trial_levels[code])
-        code = np.where(keep, code, code & ~trial) | (trial >> 1)
+    def frame(before):
+        # ten decisions, MSB first
+        last = before
+        code = np.full(count, MID_SCALE)
+        for index, bit in enumerate(range(SAR_BITS - 1, -1, -1)):
+            trial = 1 << bit
+            last = decide(trial_levels[code], index, last)
+            code = np.where(last, code, code & ~trial) | (trial >> 1)
 
-    # repeats on the held residue
-    ones = np.zeros(count, dtype=int)
-    for _ in range(estimator.REPEATS):
-        ones += decide(held_levels[code])
+        # repeats on the held residue, which the kickback moves evenly from the first to the last
+        ones = np.zeros(count, dtype=int)
+        for repeat in range(estimator.REPEATS):
+            drift = blocks.drift_v * repeat / (estimator.REPEATS - 1)
+            last = decide(held_levels[code], SAR_BITS + repeat, last, drift)
+            ones += last
+        return code, ones, last
+
+    # Each pass takes the decisions before every conversion from the pass before. The chain runs
+    # forward only, so every pass settles at least one more conversion.
+    before = np.full(count, bool(previous))
+    while True:
+        code, ones, last = frame(before)
+        after = np.concatenate(([bool(previous)], last[:-1]))
+        if np.array_equal(after, before):
+            break
+        before = after
 
     code_x = np.clip(code + table[ones], 0.0, estimator.CODE_MAX)
     return Record(code, ones, code_x)

@@ -3,16 +3,15 @@ import json
 
 import numpy as np
 
-from phomlesar import blocks, codes, model, model_runs, spectrum
+from phomlesar import blocks, codes, estimator, model, model_runs, spectrum
 
 POINTS = 4096
 CYCLES = 127
 AMPLITUDE_DBFS = -1.0
 MODEL_SEED = 7130
 
-# The offset moves every code alike, and a millivolt of error in it moves the noise at its
-# operating point by 1.3 % (ss_cold, sample 3), so a coarse search saves four trials.
-OFFSET_SEARCH = {"offset_span": 0.4, "offset_step": 1e-3}
+# A mismatch sample needs the whole bracket, and the hysteresis needs 10 uV, which costs 17 trials.
+OFFSET_SEARCH = {"offset_span": 0.4, "offset_step": 10e-6}
 
 
 def record_seed(sample, corner):
@@ -35,7 +34,8 @@ def run_record(parts, points, seed):
 
 def block_figures(parts):
     return {"sigma_mv": parts.sigma_v * 1e3, "slow_sigma_mv": parts.slow_sigma_v * 1e3,
-            "offset_mv": parts.offset_v * 1e3, "top_gain": parts.gain,
+            "offset_mv": parts.offset_v * 1e3, "hysteresis_mv": parts.hysteresis_v * 1e3,
+            "drift_lsb": parts.drift_v / estimator.LSB, "top_gain": parts.gain,
             "ktc_uv": parts.ktc_v * 1e6}
 
 

@@ -12,10 +12,11 @@ from phomlesar import model_bench, spectrum
 from phomlesar.codes import ReadError
 from phomlesar.model_runs import CORNERS, read_runs
 
-COLUMNS = [("sndr_db", "SNDR (dB)"), ("snr_db", "SNR (dB)"), ("sfdr_db", "SFDR (dB)"), ("enob", "ENOB (bit)"),
-           ("sndr_db_plain", "SNDR plain (dB)"), ("snr_db_plain", "SNR plain (dB)"),
-           ("sfdr_db_plain", "SFDR plain (dB)"), ("gain_db", "gain (dB)"),
-           ("sigma_mv", "sigma (mV)"), ("slow_sigma_mv", "slow sigma (mV)")]
+COLUMNS = [("sndr_db", "SNDR (dB)", 2), ("snr_db", "SNR (dB)", 2), ("sfdr_db", "SFDR (dB)", 2),
+           ("enob", "ENOB (bit)", 2), ("sndr_db_plain", "SNDR plain (dB)", 2), ("snr_db_plain", "SNR plain (dB)", 2),
+           ("sfdr_db_plain", "SFDR plain (dB)", 2), ("gain_db", "gain (dB)", 2),
+           ("sigma_mv", "sigma (mV)", 2), ("slow_sigma_mv", "slow sigma (mV)", 2),
+           ("hysteresis_mv", "hysteresis (mV)", 4), ("drift_lsb", "drift (LSB)", 4)]
 
 
 def corner_figures(runs, points):
@@ -29,7 +30,7 @@ def corner_figures(runs, points):
             figures.append(result)
             if run is samples[0]:
                 records[corner] = (record, run.blocks, result)
-        table[corner] = {name: float(np.mean([result[name] for result in figures])) for name, _ in COLUMNS}
+        table[corner] = {name: float(np.mean([result[name] for result in figures])) for name, _, _ in COLUMNS}
         table[corner]["samples"] = len(figures)
     return table, records
 
@@ -83,9 +84,9 @@ def plot_corners(path, table):
 
 
 def table_rst(table, points, command):
-    header = ["corner", "samples"] + [title for _, title in COLUMNS]
-    rows = [[corner, str(table[corner]["samples"])] + [f"{table[corner][name]:.2f}" for name, _ in COLUMNS]
-            for corner in CORNERS]
+    header = ["corner", "samples"] + [title for _, title, _ in COLUMNS]
+    rows = [[corner, str(table[corner]["samples"])]
+            + [f"{table[corner][name]:.{digits}f}" for name, _, digits in COLUMNS] for corner in CORNERS]
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]

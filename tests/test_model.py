@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from phomlesar import blocks, convert_post, estimator, model, model_bench, spectrum
+from phomlesar import blocks, convert_post, estimator, model, model_bench, model_report, spectrum
 from phomlesar.cdac_mm_post import GROUP_UNITS
 from phomlesar.codes import ReadError
 
@@ -11,10 +13,10 @@ POINTS = 4096
 CYCLES = 127
 
 
-def ideal_blocks(sigma_mv=0.0, slow_sigma_mv=0.0, gain=1.0, offset_mv=0.0):
+def ideal_blocks(sigma_mv=0.0, slow_sigma_mv=0.0, gain=1.0, offset_mv=0.0, hysteresis_lsb=0.0, drift_lsb=0.0):
     steps = GROUP_UNITS / GROUP_UNITS.sum() * gain
-    return model.Blocks(-steps, steps, offset_mv * 1e-3, sigma_mv * 1e-3, slow_sigma_mv * 1e-3,
-                        15.5e-12, 27.0, VREF)
+    return model.Blocks(-steps, steps, offset_mv * 1e-3, hysteresis_lsb * LSB, drift_lsb * LSB,
+                        sigma_mv * 1e-3, slow_sigma_mv * 1e-3, 15.5e-12, 27.0, VREF)
 
 
 def test_ideal_quantizer_gives_the_textbook_sndr():
@@ -125,17 +127,21 @@ def test_a_wrong_top_plate_capacitance_fails(top_cap):
 def test_blocks_refuse_a_short_or_unsigned_step_list():
     steps = GROUP_UNITS / GROUP_UNITS.sum()
     with pytest.raises(ReadError):
-        model.Blocks(-steps[:10], steps, 0.0, 1e-3, 0.0, 15e-12, 27.0, VREF)
+        model.Blocks(-steps[:10], steps, 0.0, 0.0, 0.0, 1e-3, 0.0, 15e-12, 27.0, VREF)
     with pytest.raises(ReadError):
-        model.Blocks(steps, steps, 0.0, 1e-3, 0.0, 15e-12, 27.0, VREF)
+        model.Blocks(steps, steps, 0.0, 0.0, 0.0, 1e-3, 0.0, 15e-12, 27.0, VREF)
     with pytest.raises(ReadError):
-        model.Blocks(-steps, steps, 0.0, float("nan"), 0.0, 15e-12, 27.0, VREF)
+        model.Blocks(-steps, steps, 0.0, 0.0, 0.0, float("nan"), 0.0, 15e-12, 27.0, VREF)
+    with pytest.raises(ReadError):
+        model.Blocks(-steps, steps, 0.0, float("inf"), 0.0, 1e-3, 0.0, 15e-12, 27.0, VREF)
+    with pytest.raises(ReadError):
+        model.Blocks(-steps, steps, 0.0, 0.0, float("nan"), 1e-3, 0.0, 15e-12, 27.0, VREF)
 
 
 def test_ktc_noise_of_15_pf_at_125_c():
     # sqrt(2 k T / C) = 26.7 uV for 15.4 pF at 398 K
     parts = ideal_blocks()
-    hot = model.Blocks(parts.p_steps, parts.n_steps, 0.0, 0.0, 0.0, 15.4e-12, 125.0, VREF)
+    hot = model.Blocks(parts.p_steps, parts.n_steps, 0.0, 0.0, 0.0, 0.0, 0.0, 15.4e-12, 125.0, VREF)
     assert hot.ktc_v == pytest.approx(26.7e-6, rel=0.01)
 
 
@@ -162,3 +168,129 @@ def test_parameters_go_before_the_end_of_the_deck():
     assert blocks.with_parameters(body, None) == body
     with pytest.raises(ReadError):
         blocks.with_parameters("v1 a 0 1\n", {"offset_in": 0.0})
+
+
+def held_level(code, residue_lsb):
+    return np.array([(code - 511.5 + residue_lsb) * LSB])
+
+
+@pytest.mark.parametrize("residue_lsb", [0.01, -0.01])
+def test_a_level_inside_the_hysteresis_keeps_the_last_decision(residue_lsb):
+    # the threshold after a 1 sits 0.1 LSB under the one after a 0, so the repeats hold bit 0
+    parts = ideal_blocks(hysteresis_lsb=-0.1)
+    after_one = model.convert(held_level(601, residue_lsb), parts)
+    after_zero = model.convert(held_level(600, residue_lsb), parts)
+    assert (after_one.code_d[0], after_one.ones_k[0]) == (601, 18)
+    assert (after_zero.code_d[0], after_zero.ones_k[0]) == (600, 0)
+
+
+def test_hysteresis_of_the_other_sign_alternates_the_repeats():
+    parts = ideal_blocks(hysteresis_lsb=0.1)
+    for code in (600, 601):
+        assert model.convert(held_level(code, 0.01), parts).ones_k[0] == 9
+
+
+def test_without_memory_the_residue_alone_sets_the_repeats():
+    for code in (600, 601):
+        assert model.convert(held_level(code, 0.01), ideal_blocks()).ones_k[0] == 18
+        assert model.convert(held_level(code, -0.01), ideal_blocks()).ones_k[0] == 0
+
+
+def test_the_first_decision_follows_the_last_repeat_before():
+    parts = ideal_blocks(hysteresis_lsb=-0.1)
+    mid = 0.01 * LSB
+    assert model.convert([mid], parts, previous=1).code_d[0] == 512
+    assert model.convert([mid], parts, previous=0).code_d[0] == 511
+
+    # a conversion that ends on a 1 or a 0 decides the next one's MSB
+    ends_high = model.convert([(700 - 511.5 + 0.25) * LSB, mid], parts)
+    ends_low = model.convert([(300 - 511.5 - 0.25) * LSB, mid], parts, previous=1)
+    assert ends_high.ones_k[0] == 18 and ends_high.code_d[1] == 512
+    assert ends_low.ones_k[0] == 0 and ends_low.code_d[1] == 511
+
+
+def test_drift_moves_the_held_residue_in_its_own_direction():
+    # residue -0.02 LSB rising by 0.1 LSB over the repeats crosses zero after the fourth
+    rising = model.convert(held_level(600, -0.02), ideal_blocks(drift_lsb=0.1))
+    falling = model.convert(held_level(600, 0.02), ideal_blocks(drift_lsb=-0.1))
+    assert rising.ones_k[0] == 14
+    assert falling.ones_k[0] == 4
+
+
+def test_without_memory_the_decision_before_a_record_does_not_matter():
+    sine = spectrum.coherent_sine(POINTS, CYCLES, VREF * 10 ** (-1 / 20))
+    plain = model.convert(sine, ideal_blocks(sigma_mv=1.0), np.random.default_rng(3))
+    again = model.convert(sine, ideal_blocks(sigma_mv=1.0), np.random.default_rng(3), previous=1)
+    assert np.array_equal(plain.code_x, again.code_x)
+
+
+MEMORY_LOG = """trials = 1.0000000000e+01
+threshold_zero_mv = -2.383040000e-01
+threshold_one_mv = -2.383080000e-01
+offset_mv = -2.383060000e-01
+hysteresis_mv = -4.000000000e-06
+hysteresis_abs_mv = 4.000000000e-06
+drift_lsb = -2.664500000e-03
+drift_abs_lsb = 2.664500000e-03
+t_rise_ns = 5.2022000000e+00
+t_fall_ns = 5.4580000000e+00
+t_decide_small_ns = 5.4580000000e+00
+"""
+
+
+def test_memory_figures_in_volts():
+    offset, hysteresis, drift = blocks.memory_figures(MEMORY_LOG)
+    assert offset == pytest.approx(-0.238306e-3)
+    assert hysteresis == pytest.approx(-4e-9)
+    assert drift == pytest.approx(-2.6645e-3 * LSB)
+
+
+def memory_log_with(name, value):
+    lines = [line for line in MEMORY_LOG.splitlines() if not line.startswith(f"{name} ")]
+    if value is not None:
+        lines.append(f"{name} = {value}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", blocks.MEMORY_FIGURES)
+def test_a_missing_memory_figure_fails(name):
+    with pytest.raises(ReadError):
+        blocks.memory_figures(memory_log_with(name, None))
+
+
+@pytest.mark.parametrize("name, value", [("drift_lsb", "nan"), ("drift_lsb", "-2.66e"),
+                                         ("hysteresis_mv", "4.0e-06"), ("offset_mv", "-0.2617"),
+                                         ("threshold_one_mv", "inf")])
+def test_a_garbled_memory_figure_fails(name, value):
+    with pytest.raises(ReadError):
+        blocks.memory_figures(memory_log_with(name, value))
+
+
+def write_model_runs(folder, parts, leave_out=None):
+    for corner in model_report.CORNERS:
+        run = folder / f"{corner}_sample_1"
+        run.mkdir(parents=True)
+        saved = {"seed": [1], "p_steps": parts.p_steps.tolist(), "n_steps": parts.n_steps.tolist(),
+                 "offset_v": parts.offset_v, "hysteresis_v": parts.hysteresis_v, "drift_v": parts.drift_v,
+                 "sigma_v": parts.sigma_v, "slow_sigma_v": parts.slow_sigma_v, "top_cap_f": parts.top_cap_f,
+                 "temp_c": parts.temp_c, "vref": parts.vref}
+        saved.pop(leave_out, None)
+        (run / "model.json").write_text(json.dumps(saved))
+
+
+def test_the_model_report_takes_the_memory_from_every_run(tmp_path):
+    parts = ideal_blocks(sigma_mv=0.9, hysteresis_lsb=-0.002, drift_lsb=-0.003)
+    write_model_runs(tmp_path, parts)
+    runs = model_report.read_runs(tmp_path)
+    _, read, _ = runs["ss_cold"][0]
+    assert read.hysteresis_v == pytest.approx(parts.hysteresis_v)
+    assert read.drift_v == pytest.approx(parts.drift_v)
+    figures = model_bench.block_figures(read)
+    assert figures["drift_lsb"] == pytest.approx(-0.003)
+
+
+@pytest.mark.parametrize("field", ["hysteresis_v", "drift_v"])
+def test_a_model_run_without_its_memory_fails(tmp_path, field):
+    write_model_runs(tmp_path, ideal_blocks(), leave_out=field)
+    with pytest.raises(ReadError):
+        model_report.read_runs(tmp_path)
