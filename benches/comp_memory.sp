@@ -8,16 +8,23 @@ rref vref_src VREF 1
 xdut INP INN CLK EN OUT VDDA 0 comparator
 xbias VCM VREF VDDA 0 vcm_bias
 
-* inputs about the cell's own vcm into the 15.4 pF top plates, one evaluation a cycle
-* A clear 0, the trial after a 0, a clear 1 and the trial after a 1. The search drives the
-* plates through 100 ohm, and the repeats leave them on 1 Gohm, an open top-plate switch.
-.param below=-0.405 trial_zero=0 above=0.405 trial_one=0 source_ohm=100
+* inputs about the cell's own vcm through 100 ohm into the 15.4 pF top plates, one evaluation
+* a cycle: a clear 0, the trial after a 0, a clear 1 and the trial after a 1
+.param below=-0.405 trial_zero=0 above=0.405 trial_one=0
 vodp odp VCM pwl(0 {below/2} 31.25n {below/2} 32.25n {trial_zero/2} 62.5n {trial_zero/2} 63.5n {above/2}
 + 93.75n {above/2} 94.75n {trial_one/2})
 vodn odn VCM pwl(0 {-below/2} 31.25n {-below/2} 32.25n {-trial_zero/2} 62.5n {-trial_zero/2} 63.5n {-above/2}
 + 93.75n {-above/2} 94.75n {-trial_one/2})
-rinp odp INP {source_ohm}
-rinn odn INN {source_ohm}
+rinp odp swp 100
+rinn odn swn 100
+
+* ideal switches that open at t_open and leave the plates floating, as the open top-plate
+* switches do through the repeats; a search keeps them closed
+.param t_open=1
+vopen open 0 pwl(0 1 {t_open} 1 {t_open + 0.1n} 0)
+sinp swp INP open 0 plate_switch
+sinn swn INN open 0 plate_switch
+.model plate_switch sw vt=0.5 vh=0 ron=1m roff=1e15
 xcdacp INP 0 sky130_fd_pr__cap_mim_m3_1 W=87.6 L=87.6 MF=1
 xcdacn INN 0 sky130_fd_pr__cap_mim_m3_1 W=87.6 L=87.6 MF=1
 
@@ -112,6 +119,7 @@ while max(high_zero - low_zero, high_one - low_one) > resolution
   destroy $curplot
 end
 
+let below = low_zero - margin
 let threshold_zero = (low_zero + high_zero)/2
 let threshold_one = (low_one + high_one)/2
 let offset_mv = 1e3*(threshold_zero + threshold_one)/2
@@ -123,24 +131,32 @@ print trials
 print threshold_zero_mv threshold_one_mv offset_mv
 print hysteresis_mv hysteresis_abs_mv
 
-* drift: the plates are set at the offset by the operating point, then float through 18
-* evaluations, and INP - INN is read just before the first and the last of them
-let held = offset_mv*1e-3
-alterparam below = $&held
+* drift: a clear 0, then the plates are set a step above the threshold after a 0 and float
+* through the next 18 evaluations. The first of them turns the decision over, whose kickback
+* stays on the floating plates, and INP - INN is read just before the first and the last.
+let held = high_zero + resolution
+alterparam below = $&below
 alterparam trial_zero = $&held
 alterparam above = $&held
 alterparam trial_one = $&held
-alterparam source_ohm = 1g
+alterparam t_open = 46n
 reset
-tran 20p 547n
+tran 20p 578n
 let t_end = time[length(time) - 1]
-if t_end < 546.9n
+if t_end < 577.9n
   echo "comp_memory: the repeats' transient stopped at $&t_end s"
   quit 1
 end
 let held_diff = v(INP) - v(INN)
-meas tran held_first find held_diff at=15n
-meas tran held_last find held_diff at=546.25n
+meas tran held_first find held_diff at=46.25n
+meas tran held_last find held_diff at=577.5n
+meas tran out_clear find v(OUT) at=45n
+meas tran out_first find v(OUT) at=61.75n
+let vdd_v = v(VDDA)[0]
+if out_clear > 0.3*vdd_v | out_first < 0.7*vdd_v
+  echo "comp_memory: the repeats did not start with a 0 turned to a 1"
+  quit 1
+end
 let drift_lsb = (held_last - held_first)/2.734375m
 let drift_abs_lsb = abs(drift_lsb)
 print drift_lsb drift_abs_lsb
@@ -148,14 +164,13 @@ destroy $curplot
 
 * decision at 0.1 mV past each threshold, after a decision of the opposite sign
 let overdrive = 0.1m
-let below = low_zero - margin
 let rising = threshold_zero + overdrive
 let falling = threshold_one - overdrive
 alterparam below = $&below
 alterparam trial_zero = $&rising
 alterparam above = $&falling
 alterparam trial_one = $&falling
-alterparam source_ohm = 100
+alterparam t_open = 1
 reset
 tran 20p 94n
 let half = v(VDDA)[0]/2
