@@ -82,6 +82,7 @@ def noise_figures(text):
     return figures["sigma_mv"] * 1e-3, figures["slow_sigma_mv"] * 1e-3
 
 
+# the decision time is printed last, so reading it shows that the deck ran to its end
 MEMORY_FIGURES = ["threshold_zero_mv", "threshold_one_mv", "offset_mv", "hysteresis_mv", "drift_lsb",
                   "t_decide_small_ns"]
 

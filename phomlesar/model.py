@@ -17,8 +17,9 @@ class Blocks:
     """Block figures of one corner and mismatch sample, all in volts, farads and Celsius.
 
     The hysteresis is the comparator's threshold after a 1 less its threshold after a 0, and the
-    drift is the change of the held residue at the comparator input from the first repeat to the
-    last, both from the comp_memory bench. A caller with no simulation passes zero for both."""
+    drift is the change of the held residue at the comparator input on floating top plates from
+    the first repeat to the last, both from the comp_memory bench. A caller with no simulation
+    passes zero for both."""
 
     p_steps: np.ndarray
     n_steps: np.ndarray
