@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from phomlesar import blocks, convert_post, estimator, model, model_bench, model_report, spectrum
+from phomlesar import blocks, convert_post, estimator, model, model_bench, model_report, model_runs, spectrum
 from phomlesar.cdac_mm_post import GROUP_UNITS
 from phomlesar.codes import ReadError
 
@@ -270,19 +270,17 @@ def write_model_runs(folder, parts, leave_out=None):
     for corner in model_report.CORNERS:
         run = folder / f"{corner}_sample_1"
         run.mkdir(parents=True)
-        saved = {"seed": [1], "p_steps": parts.p_steps.tolist(), "n_steps": parts.n_steps.tolist(),
-                 "offset_v": parts.offset_v, "hysteresis_v": parts.hysteresis_v, "drift_v": parts.drift_v,
-                 "sigma_v": parts.sigma_v, "slow_sigma_v": parts.slow_sigma_v, "top_cap_f": parts.top_cap_f,
-                 "temp_c": parts.temp_c, "vref": parts.vref}
+        saved = {"corner": corner, "sample": 1, "points": 4096, "seed": [1],
+                 **model_runs.saved_blocks(parts), "figures": {"sndr_db": 62.0, "gain_db": 8.0}}
         saved.pop(leave_out, None)
-        (run / "model.json").write_text(json.dumps(saved))
+        (run / model_runs.RUN_FILE).write_text(json.dumps(saved))
 
 
 def test_the_model_report_takes_the_memory_from_every_run(tmp_path):
     parts = ideal_blocks(sigma_mv=0.9, hysteresis_lsb=-0.002, drift_lsb=-0.003)
     write_model_runs(tmp_path, parts)
     runs = model_report.read_runs(tmp_path)
-    _, read, _ = runs["ss_cold"][0]
+    read = runs["ss_cold"][0].blocks
     assert read.hysteresis_v == pytest.approx(parts.hysteresis_v)
     assert read.drift_v == pytest.approx(parts.drift_v)
     figures = model_bench.block_figures(read)

@@ -19,7 +19,7 @@ OFFSET_ROWS = {"Comparator input offset before trim: sigma of fixed-seed mismatc
 
 def blocks(sigma_mv=1.0, offset_mv=0.0, slow_sigma_mv=0.3):
     steps = GROUP_UNITS / GROUP_UNITS.sum() * 0.997
-    return model.Blocks(-steps, steps, offset_mv * 1e-3, sigma_mv * 1e-3, slow_sigma_mv * 1e-3, 18.5e-12, 27.0, VREF)
+    return model.Blocks(-steps, steps, offset_mv * 1e-3, 0.0, 0.0, sigma_mv * 1e-3, slow_sigma_mv * 1e-3, 18.5e-12, 27.0, VREF)
 
 
 def write_model_run(bench, corner, sample, sndr_db, gain_db, **block_figures):
