@@ -17,9 +17,9 @@ class Blocks:
     """Block figures of one corner and mismatch sample, all in volts, farads and Celsius.
 
     The hysteresis is the comparator's threshold after a 1 less its threshold after a 0, and the
-    drift is the change of the held residue at the comparator input on floating top plates from
-    the first repeat to the last, both from the comp_memory bench. A caller with no simulation
-    passes zero for both."""
+    drift is the step of the residue on the floating top plates when the comparator's decision
+    turns from 0 to 1, both from the comp_memory bench. A caller with no simulation passes zero
+    for both."""
 
     p_steps: np.ndarray
     n_steps: np.ndarray
@@ -100,8 +100,11 @@ def convert(vdiff, blocks, rng=None, table=None, previous=0):
         common = rng.normal(0.0, blocks.ktc_v, count) + rng.normal(0.0, blocks.slow_sigma_v, count)
         fast = rng.normal(0.0, blocks.sigma_v, (decisions, count))
 
-    def decide(levels, index, last, drift=0.0):
-        margin = blocks.gain * (vdiff - levels) + common + drift - blocks.threshold(last)
+    # The top plates float from the end of sampling, when OUT still holds the decision before,
+    # and the residue steps by the drift at every change of decision after that.
+    def decide(levels, index, last, before):
+        kick = blocks.drift_v * (last.astype(float) - before)
+        margin = blocks.gain * (vdiff - levels) + common + kick - blocks.threshold(last)
         return margin + fast[index] > 0
 
     def frame(before):
@@ -110,14 +113,13 @@ def convert(vdiff, blocks, rng=None, table=None, previous=0):
         code = np.full(count, MID_SCALE)
         for index, bit in enumerate(range(SAR_BITS - 1, -1, -1)):
             trial = 1 << bit
-            last = decide(trial_levels[code], index, last)
+            last = decide(trial_levels[code], index, last, before)
             code = np.where(last, code, code & ~trial) | (trial >> 1)
 
-        # repeats on the held residue, which the kickback moves evenly from the first to the last
+        # repeats on the held residue
         ones = np.zeros(count, dtype=int)
         for repeat in range(estimator.REPEATS):
-            drift = blocks.drift_v * repeat / (estimator.REPEATS - 1)
-            last = decide(held_levels[code], SAR_BITS + repeat, last, drift)
+            last = decide(held_levels[code], SAR_BITS + repeat, last, before)
             ones += last
         return code, ones, last
 

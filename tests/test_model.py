@@ -209,12 +209,19 @@ def test_the_first_decision_follows_the_last_repeat_before():
     assert ends_low.ones_k[0] == 0 and ends_low.code_d[1] == 511
 
 
-def test_drift_moves_the_held_residue_in_its_own_direction():
-    # residue -0.02 LSB rising by 0.1 LSB over the repeats crosses zero after the fourth
-    rising = model.convert(held_level(600, -0.02), ideal_blocks(drift_lsb=0.1))
-    falling = model.convert(held_level(600, 0.02), ideal_blocks(drift_lsb=-0.1))
-    assert rising.ones_k[0] == 14
-    assert falling.ones_k[0] == 4
+def test_a_kick_against_the_change_of_decision_turns_the_repeats_over():
+    # residue +0.02 LSB: each 1 steps it 0.1 LSB down, each 0 steps it back
+    against = model.convert(held_level(600, 0.02), ideal_blocks(drift_lsb=-0.1))
+    along = model.convert(held_level(600, 0.02), ideal_blocks(drift_lsb=0.1))
+    assert against.code_d[0] == along.code_d[0] == 600
+    assert against.ones_k[0] == 9
+    assert along.ones_k[0] == 18
+
+
+def test_the_kick_counts_from_the_decision_held_when_the_plates_open():
+    # the decision before is already a 1, so a 1 on the held residue moves nothing
+    parts = ideal_blocks(drift_lsb=-0.1)
+    assert model.convert(held_level(600, 0.02), parts, previous=1).ones_k[0] == 18
 
 
 def test_without_memory_the_decision_before_a_record_does_not_matter():
