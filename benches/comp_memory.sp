@@ -123,12 +123,13 @@ let below = low_zero - margin
 let threshold_zero = (low_zero + high_zero)/2
 let threshold_one = (low_one + high_one)/2
 let offset_mv = 1e3*(threshold_zero + threshold_one)/2
+let offset_abs_mv = abs(offset_mv)
 let threshold_zero_mv = 1e3*threshold_zero
 let threshold_one_mv = 1e3*threshold_one
 let hysteresis_mv = threshold_one_mv - threshold_zero_mv
 let hysteresis_abs_mv = abs(hysteresis_mv)
 print trials
-print threshold_zero_mv threshold_one_mv offset_mv
+print threshold_zero_mv threshold_one_mv offset_mv offset_abs_mv
 print hysteresis_mv hysteresis_abs_mv
 
 * drift: a clear 0, then the plates are set a step above the threshold after a 0 and float

@@ -29,13 +29,11 @@ ren en_src EN 200
 
 cout OUT 0 10f
 
-* A mismatch sample needs the whole bracket, at a resolution and time step far finer than the
-* offset's spread. The row on the offset without mismatch narrows the bracket and takes 10 uV
-* and 5 ps, because a 20 ps step moves the switching point by up to 0.1 mV.
-.param offset_span=0.4 offset_step=0.25m offset_tstep=20p
+* A mismatch sample needs the whole bracket, at a resolution far finer than the offset's spread.
+* A 20 ps step gives the switching point of a 5 ps step to within 1 uV.
+.param offset_span=0.4 offset_step=0.25m
 .csparam span={offset_span}
 .csparam step={offset_step}
-.csparam tstep={offset_tstep}
 
 .control
 save OUT VDDA
@@ -61,7 +59,7 @@ while high - low > resolution
   let t_end = 0
 
   * a 2 or 10 ps step stops at a clock edge (timestep too small)
-  tran $&tstep 125n
+  tran 20p 125n
   let trials = trials + 1
 
   * each trial's plot is destroyed after use, so a transient that stopped early or never ran
