@@ -59,10 +59,55 @@ if resolution > 10.01u
   quit 1
 end
 
-* both brackets in the same transients: they stay together until the trial falls inside
-* the comparator's memory of its last decision
+* coarse: a clear 0 and one trial at a 50 ps step, down to a 2 mV bracket. Both fine brackets
+* then start from it, a quarter millivolt wider on each side for the coarser step.
 let trials = 0
 let t_end = 0
+let coarse = 2m
+let widen = 0.25m
+if high_zero - low_zero > coarse
+  while high_zero - low_zero > coarse
+    let trial_zero = (low_zero + high_zero)/2
+    let below = low_zero - margin
+    alterparam below = $&below
+    alterparam trial_zero = $&trial_zero
+    reset
+    let t_end = 0
+    tran 50p 62.5n
+    let trials = trials + 1
+    let t_end = time[length(time) - 1]
+    if t_end < 62.4n
+      echo "comp_memory: the transient of the coarse trial $&trial_zero V stopped at $&t_end s"
+      quit 1
+    end
+    let vdd_v = v(VDDA)[0]
+    meas tran out_below find v(OUT) at=30.5n
+    meas tran out_zero find v(OUT) at=61.75n
+    foreach read out_below out_zero
+      if $read > 0.3*vdd_v & $read < 0.7*vdd_v
+        echo "comp_memory: $read is undecided at the coarse trial $&trial_zero V"
+        quit 1
+      end
+    end
+    if out_below > 0.5*vdd_v
+      echo "comp_memory: no clean 0 on the level $&below V"
+      quit 1
+    end
+    if out_zero > 0.5*vdd_v
+      let high_zero = trial_zero
+    else
+      let low_zero = trial_zero
+    end
+    destroy $curplot
+  end
+  let low_zero = low_zero - widen
+  let high_zero = high_zero + widen
+  let low_one = low_zero
+  let high_one = high_zero
+end
+
+* fine: both brackets in the same transients. They stay together until the trial falls
+* inside the comparator's memory of its last decision.
 while max(high_zero - low_zero, high_one - low_one) > resolution
   let trial_zero = (low_zero + high_zero)/2
   let trial_one = (low_one + high_one)/2

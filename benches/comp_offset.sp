@@ -44,8 +44,13 @@ let top = span
 let margin = 5m
 let resolution = step
 
+* coarse trials at a 50 ps step down to a 2 mV bracket, which then widens by a quarter
+* millivolt on each side for the coarser step
+let coarse = 2m
+let widen = 0.25m
 let low = bottom
 let high = top
+let fine = high - low <= coarse
 let trials = 0
 let t_end = 0
 while high - low > resolution
@@ -59,7 +64,11 @@ while high - low > resolution
   let t_end = 0
 
   * a 2 or 10 ps step stops at a clock edge (timestep too small)
-  tran 20p 125n
+  if fine
+    tran 20p 125n
+  else
+    tran 50p 125n
+  end
   let trials = trials + 1
 
   * each trial's plot is destroyed after use, so a transient that stopped early or never ran
@@ -87,7 +96,7 @@ while high - low > resolution
     echo "comp_offset: no clean decision on the levels $&below V and $&above V around $&trial V"
     quit 1
   end
-  if (out_first > 0.5*vdd_v) ne (out_second > 0.5*vdd_v)
+  if fine & ((out_first > 0.5*vdd_v) ne (out_second > 0.5*vdd_v))
     echo "comp_offset: the trial $&trial V gave different decisions after a 0 and after a 1"
     quit 1
   end
@@ -96,6 +105,11 @@ while high - low > resolution
     let high = trial
   else
     let low = trial
+  end
+  if not fine & high - low <= coarse
+    let low = low - widen
+    let high = high + widen
+    let fine = 1
   end
   destroy $curplot
 end
