@@ -118,7 +118,7 @@ cases:
 flow: venv rtl/ml_table.svh
 	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
-# doc/datasheet.rst from the last signoff run of every configuration, make model and make sine_power
+# doc/datasheet.rst from the last signoff run of every configuration, make model, make yield and make sine_power
 datasheet: venv
 	python3 -m phomlesar.datasheet --out doc/datasheet.rst $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
