@@ -3,15 +3,34 @@ Design review
 
 The plan was reviewed before any circuit existed (DR-1 to DR-7), a second reading of the plan and
 the specification added R2-1 and R2-2, and the first converter was reviewed from its netlists and
-from waveforms of the ``convert`` deck over one and three frames (R3-1 to R3-10). Each finding
-below gives the failing case, its severity, the fix and the bench, row or test that covers it,
-with its latest result. No limit was eased.
+from waveforms of the ``convert`` deck over one and three frames (R3-1 to R3-10). The complete
+converter was reviewed from its netlists, its benches, the extracted comparator and a clean-clone
+``.ci/run``, with the model bench run outside CI at 40 mismatch samples (R4-1 to R4-5), and the
+repair plan that followed was read once more against the kit's matching constants (R4-6 to
+R4-10). Each finding below gives the failing case, its severity, the fix and the bench, row or
+test that covers it, with its latest result. No limit was eased.
 
 Run C is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` that
 ``.ci/run`` made on a clean clone on 2026-12-24, over all five corners, with the comparator and
 ``vcm_bias`` extracted from their layouts and the other leaves as schematics. The rows that the
 earlier run B also had gave the same figures in both. Results marked
 "outside CI" come from the runs recorded in Runs outside CI.
+
+The comparator was then resized for mismatch (R4-1, R4-6, R4-8), and its layout is being drawn
+again, so the R4 rows give the figures that exist today, each with its run:
+
+- Run S is the set of block runs on the resized ``comparator`` and ``vcm_bias`` schematics with
+  estimated wiring on the latch and drain nodes (Design failures, Comparator noise spread over
+  mismatch), made with ``signoff sim`` on 2026-12-24: ``comp_noise`` at the five corners,
+  ``comp_delay`` at tt, ss_cold and ff_hot, ``comp_offset`` over 40 fixed-seed samples at tt, and
+  the model bench at ss_cold over samples 1 to 8. Its figures are schematic figures, not yet
+  extracted.
+- Run P is ``psrr`` with the ripple at three phases of both polarities, at tt and ss_cold, on
+  the former comparator core (0.7/0.15 um input pair, extracted), made with ``signoff sim`` on
+  2026-12-24.
+- The review run is the model bench at tt, ss_cold and ss_hot over 40 fixed-seed samples on the
+  former core (``signoff sim signoff/phomlesar.toml model --corner ss_cold --samples 40`` and
+  the same at the other two corners), made for the review of the complete converter.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +210,117 @@ earlier run B also had gave the same figures in both. Results marked
        mismatch. Mismatch moves the integration window, and one sample at ss_cold has 0.76 mV
        with the low part at 0.36 mV, where the estimator still gains 6.9 dB. The least gain of the
        20 samples is 6.0 dB.
+   * - R4-1
+     - The main figure does not hold over mismatch. In the review run at ss_cold 7 of 40 samples
+       are under 60 dB (53.05 to 65.94 dB) and 6 under 5 dB of estimator gain, with the
+       comparator sigma of the samples from 0.67 to 3.05 mV. In the high-sigma samples the input
+       pair leaves saturation at the latch's balance point, or falls into weak inversion where
+       the replica's threshold differs from the pair's.
+     - high
+     - The input pair and the replica are 0.6/0.6 um, and the latch is 2/0.2 um (nmos) and
+       2/0.35 um (pmos), all low-threshold in the latch, so the pair stays saturated at the
+       balance point in every sample (R4-6, R4-8). The StrongARM topology stays.
+     - The model bench over 40 samples at every corner, outside CI (``make yield MC=40``, Yield
+       over mismatch), every sample at least 60 dB and 5 dB or each miss listed, the design
+       failure Comparator noise spread over mismatch, and the CI rows sndr and estimator_gain
+       (4 samples). Run S, model at ss_cold, samples 1 to 8 on the schematic: sigma 0.73 to
+       0.81 mV, SNDR 65.4 to 65.8 dB and estimator gain 7.5 to 8.0 dB, where sample 5 had
+       55.7 dB before. ``make yield MC=40`` on the resized core is still to be run.
+   * - R4-2
+     - The untrimmed offset uses up the -1 dBFS headroom. The offset sigma was 52.4 mV over 40
+       samples (largest 123 mV, outside CI), and a -1 dBFS peak lies 152 mV inside full scale,
+       so about 0.4 % of parts clip and fail the SNDR row.
+     - high
+     - The comparator is resized together with R4-1 for an offset sigma of at most 26 mV, which
+       puts clipping at -1 dBFS beyond 5.8 sigma.
+     - Own row comparator_offset_40 (sigma of 40 ``comp_offset`` samples at tt, at most 21 mV),
+       the locked report comparator_offset, and a model case at the largest of the 40 offsets
+       (``make yield``, Yield over mismatch, Offset against headroom). Run S: 13.95 mV over 40
+       samples (14.76 mV over the first 10), largest 26.3 mV, on the schematic. The model case
+       at the largest offset is still to be run.
+   * - R4-3
+     - The repeats and the table are never exercised on transistors, because every noiseless
+       transistor run ends with k = 0 or 18. The one transistor fact about them was adverse: at
+       ss_cold the comparator decided differently after a 0 and after a 1 within a few
+       microvolts (Design failures, model agreement at a tie).
+     - high
+     - ``comp_memory`` measures, without noise, on the comparator with its two 15.4 pF
+       top-plate loads: the threshold after a 0 and after a 1, the drift of the held residue
+       over 18 repeats and the decision at 0.1 mV overdrive. The model takes the hysteresis
+       and the drift of its corner and sample and decides each repeat against the threshold
+       that its last decision left.
+     - Own rows comparator_hysteresis (at most 0.1 mV), held_residue_drift (at most 0.05 LSB)
+       and decision_small_overdrive (at most 15.625 ns) at every corner, the model's memory in
+       the rows sndr, estimator_gain and model_agreement. No figure yet: the rows run first on
+       the redrawn, extracted core.
+   * - R4-4
+     - Every supply-ripple edge fell on a rising clock edge, in the comparator's reset phase,
+       so supply rejection was judged only as a static shift (0 LSB at every corner in run C).
+     - medium
+     - The ripple runs at three phases of both polarities in one transient, with edges early
+       in the evaluations at c + 0.5 for c = 3 mod 8 and c = 4 mod 8 and an edge 1 ns before
+       TPS falls, and the row takes the worst frame.
+     - ``psrr``, row supply_rejection at every corner. Run P: 0 LSB at tt and ss_cold at every
+       phase, on the former core. The other corners and the resized core are still to be run.
+   * - R4-5
+     - The drawn latch nodes were loaded unequally (ln 418 aF and lp 440 aF to VSSA, 278 and
+       288 aF to CLKC), which gave about -0.25 mV of offset without mismatch and the tie where
+       model_agreement fails at ss_cold.
+     - low
+     - The redrawn core routes ln and lp alike, on the same tracks with the same neighbours and
+       the same overlap with the clock.
+     - Own row comparator_offset_nominal (mean of the ``comp_memory`` thresholds, at most
+       0.1 mV at every corner) and model_agreement. Former core, ``convert`` post on the
+       ``make corners`` runs (outside CI): -0.238 mV (ss_cold) to -0.262 mV (tt, ff_cold and
+       ff_hot). The redrawn core is still to be extracted.
+   * - R4-6
+     - The offset repair alone lowers sigma under its floor. A 1.4/0.3 um pair cuts the offset
+       to about 11 mV but scales sigma by about 0.84, to 0.70 mV at ff_cold and 0.56 mV in the
+       worst ss_cold sample, because offset and noise are set by the same devices.
+     - high
+     - Offset and noise are budgeted as one line, and the sizes were chosen by the attempts
+       recorded in Design failures, Comparator noise spread over mismatch: pair 0.6/0.6 um,
+       latch nmos 2/0.2 um and pmos 2/0.35 um, both low-threshold. The knob that keeps sigma up
+       is the capacitance on ln, lp, dip and din.
+     - ``comp_noise`` at every corner (row comparator_noise, 0.7 to 1.5 mV), ``comp_delay``
+       (row comparator_decision), the model rows and ``make yield``. Run S, schematic: sigma
+       0.96 (tt), 0.75 (ss_cold), 1.20 (ss_hot), 0.80 (ff_cold) and 1.28 mV (ff_hot), and a
+       decision at 1.4 mV of 4.89 ns at ss_cold. The extracted figures are still to come.
+   * - R4-7
+     - A repeats bench with injected noise measures only its own source, since the histogram
+       of k is binomial for any comparator whose threshold holds still, and a 0.1 LSB row on
+       the mean estimate fails on the known offset alone.
+     - high
+     - No noise is injected in CI. The noiseless transistor facts of R4-3 are measured and the
+       model takes them.
+     - Own rows comparator_hysteresis, held_residue_drift and decision_small_overdrive, and the
+       model's memory in model_agreement. No figure yet, as in R4-3.
+   * - R4-8
+     - The VCM replica's own mismatch drives the spread. A 0.7/0.15 um replica puts about
+       24 mV on VCM, which reached +42 mV in the 40 samples, and neither the VCM level nor more
+       replica current is an acceptable knob.
+     - medium
+     - The replica MREP is drawn at the input pair's own W and L, 0.6/0.6 um, which lowers the
+       sigma of VCM with no extra current.
+     - The model bench over mismatch (``make yield``), in which each sample's ``comp_noise``
+       runs at the VCM that its own replica sets. Run S, model at ss_cold, samples 1 to 8:
+       sigma 0.73 to 0.81 mV. No row prints the VCM spread itself yet.
+   * - R4-9
+     - The 26 mV offset budget had no gate, and 10 samples read between 0.55 and 1.45 of the
+       true sigma, so a 35 mV design reads under 26 mV for one seed in six.
+     - medium
+     - Own row comparator_offset_40 holds the sigma of 40 ``comp_offset`` samples at tt to at
+       most 21 mV, so that 26 mV holds with 95 % confidence.
+     - Row comparator_offset_40 and a model case at the largest offset (``make yield``). Run S:
+       13.95 mV over 40 samples, largest 26.3 mV, on the schematic.
+   * - R4-10
+     - The ripple phases missed the deck's closest decision, bit 1 at cycle 11.5, 0.42 to
+       0.68 mV from its threshold, which a phase in the bit-0 evaluation alone never reaches.
+     - medium
+     - Phases are named by evaluation index modulo 8 as in R4-4, and the deck keeps its level
+       of 5.75 LSB so that no trial is a tie.
+     - ``psrr``, row supply_rejection at every corner. Run P: 0 LSB at tt and ss_cold at every
+       phase, on the former core.
 
 The review left one budget open, the CPU time of one converter transient. One two-frame
 conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
