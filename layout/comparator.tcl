@@ -123,54 +123,61 @@ stack 0 $t2
 
 # strongarm core, a mirror image about x = 0: the left half is drawn, the right half follows
 
-set a 0.65
-set xi -1.8
-set xr1 -2.85
-set xr3 -3.9
-set xj -4.95
+set a 0.75
+set xr3 -1.9
+set xr1 -2.95
+set xi -4.0
+set xj -5.05
 
-# rows: pmos under the vdda rail, latch nmos, input pair, tail
+# rows: small pmos under the vdda rail, the latch pmos hanging from the same top
+# edge, the inverter nmos under the well, latch nmos, input pair, tail
 set yp 0
-set yn1 -2.495
-set yn2 -4.08
-set yt -5.48
-set ym -6.35
+set y5 -0.79
+set yi -1.6
+set yn1 -4.38
+set yn2 -6.23
+set yt -7.48
+set ym -8.35
 
-# clkc runs above the pmos row, to the reset gates' upper contacts. below it,
-# ln and lp run out to their own sides on one track, mirror images of each
-# other, and cross on the two tracks under it, which also carry sn and rn
+# gate pads of the latch pair and of the inverter nmos
+set ygatep [expr {$y5 - 1.32}]
+set ygaten [expr {$yn1 + 1.275}]
+set ygatei [expr {$yi + 0.485}]
+
+# clkc runs above the pmos row, to the reset gates' upper contacts. ln from its
+# reset device and sn run on one track beside the pmos row, and under the latch
+# pmos ln and lp cross on two tracks
 set yclk 0.53
-set yb -0.53
-set yc -1.01
-set yx -1.49
-set ye -1.97
-set ydip -3.25
-set yl -3.18
+set yreset -0.7
+set yupper -2.55
+set ylower -3.03
+set yl -2.35
+set ydip [expr {$yn1 - 0.7}]
 
-device M5 pfet_01v8_lvt 0.42 0.35 -$a $yp 0 1
-device M6 pfet_01v8_lvt 0.42 0.35 $a $yp 0 1
-device MI1P pfet_01v8 0.42 0.15 $xi $yp 0 1
-device MI2P pfet_01v8 0.42 0.15 [expr {-$xi}] $yp 0 1
+device M5 pfet_01v8_lvt 2.0 0.35 -$a $y5 0 1
+device M6 pfet_01v8_lvt 2.0 0.35 $a $y5 0 1
 device MR1 pfet_01v8 0.42 0.15 $xr1 $yp 1 0
 device MR2 pfet_01v8 0.42 0.15 [expr {-$xr1}] $yp 1 0
-device MR3 pfet_01v8 0.42 0.15 $xr3 $yp 1 0
-device MR4 pfet_01v8 0.42 0.15 [expr {-$xr3}] $yp 1 0
+device MI1P pfet_01v8 0.42 0.15 $xi $yp 0 1
+device MI2P pfet_01v8 0.42 0.15 [expr {-$xi}] $yp 0 1
 device MJ1P pfet_01v8 0.42 0.15 $xj $yp 0 1
 device MJ2P pfet_01v8 0.42 0.15 [expr {-$xj}] $yp 0 1
+device MR3 pfet_01v8 0.42 0.15 $xr3 $yp 1 0
+device MR4 pfet_01v8 0.42 0.15 [expr {-$xr3}] $yp 1 0
 
-device M3 nfet_01v8_lvt 0.5 0.15 -$a $yn1 1 0
-device M4 nfet_01v8_lvt 0.5 0.15 $a $yn1 1 0
-device MI1N nfet_01v8 0.42 0.15 $xi [expr {$yn1 + 0.04}] 1 0
-device MI2N nfet_01v8 0.42 0.15 [expr {-$xi}] [expr {$yn1 + 0.04}] 1 0
-device MJ1N nfet_01v8 0.42 0.15 $xj [expr {$yn1 + 0.04}] 1 0
-device MJ2N nfet_01v8 0.42 0.15 [expr {-$xj}] [expr {$yn1 + 0.04}] 1 0
+device MI1N nfet_01v8 0.42 0.15 $xi $yi 1 0
+device MI2N nfet_01v8 0.42 0.15 [expr {-$xi}] $yi 1 0
+device MJ1N nfet_01v8 0.42 0.15 $xj $yi 1 0
+device MJ2N nfet_01v8 0.42 0.15 [expr {-$xj}] $yi 1 0
+device M3 nfet_01v8_lvt 2.0 0.2 -$a $yn1 1 0
+device M4 nfet_01v8_lvt 2.0 0.2 $a $yn1 1 0
 
 # input pair between two dummies, all at one pitch
 set xd [expr {-3 * $a}]
-device M1 nfet_01v8 0.7 0.15 -$a $yn2 0 1
-device M2 nfet_01v8 0.7 0.15 $a $yn2 0 1
-device MDUM1 nfet_01v8 0.7 0.15 $xd $yn2 0 1
-device MDUM2 nfet_01v8 0.7 0.15 [expr {-$xd}] $yn2 0 1
+device M1 nfet_01v8 0.6 0.6 -$a $yn2 0 1
+device M2 nfet_01v8 0.6 0.6 $a $yn2 0 1
+device MDUM1 nfet_01v8 0.6 0.6 $xd $yn2 0 1
+device MDUM2 nfet_01v8 0.6 0.6 [expr {-$xd}] $yn2 0 1
 
 # tail turned so that its drain faces both input devices alike
 device MT nfet_01v8 0.84 0.15 0 $yt 1 1 1
@@ -187,64 +194,68 @@ foreach x [list [expr {$xr1 - 0.415}] [expr {$xr3 - 0.415}]] {
 }
 
 # clkc to the four reset gates
-hwire metal2 $yclk $xr3 [expr {-$xr3}]
+hwire metal2 $yclk $xr1 [expr {-$xr1}]
 mirror via1 $xr1 $yclk
 mirror via1 $xr3 $yclk
 via2 0 $yclk
 
-# gate columns of the latch pair and of the isolation inverters; the latch
-# columns are narrowed to keep them clear of the ln and lp straps
-mirror rect metal1 [expr {-$a - 0.155}] $yb [expr {-$a + 0.015}] $ye
-mirror rect metal1 [expr {$xi - 0.025}] $yb [expr {$xi + 0.145}] $ye
-mirror rect metal1 [expr {$xj - 0.025}] $yb [expr {$xj + 0.145}] $ye
+# gate columns of the latch pair and of the inverters; the latch columns are
+# narrowed to keep them clear of the ln and lp straps
+mirror rect metal1 [expr {-$a - 0.155}] $ygatep [expr {-$a + 0.015}] $ygaten
+mirror rect metal1 [expr {$xi - 0.025}] [expr {$yp - 0.485}] [expr {$xi + 0.145}] $ygatei
+mirror rect metal1 [expr {$xj - 0.025}] [expr {$yp - 0.485}] [expr {$xj + 0.145}] $ygatei
 
-# ln from m5 down to m3, and from the reset device's drain
+# ln from m5 down to m3
 set xln [expr {-$a + 0.425}]
 set xg [expr {-$a - 0.07}]
-mirror vwire metal1 [expr {$xln - 0.05}] $yp $yn1 0.16
-mirror vwire metal1 [expr {$xr1 + 0.22}] $yp $yb 0.23
-mirror hwire metal2 $yb [expr {$xr1 + 0.22}] $xln
-mirror via1 [expr {$xr1 + 0.22}] $yb
-mirror via1 $xi $yb
-mirror via1 $xln $yb
+mirror vwire metal1 [expr {$xln - 0.05}] $y5 $yn1 0.16
 
-# ln and lp crossing over
-hwire metal2 $yc $xln [expr {-$xg}]
-via1 $xln $yc
-via1 [expr {-$xg}] $yc
-hwire metal2 $yx $xg [expr {-$xln}]
-via1 $xg $yx
-via1 [expr {-$xln}] $yx
+# ln from the reset device's drain and the inverter's gate over to m5's drain
+set xdrain [expr {-$a + 0.32}]
+mirror vwire metal1 [expr {$xr1 + 0.22}] $yp $yreset 0.23
+mirror hwire metal2 $yreset $xi $xdrain
+mirror via1 $xi $yreset
+mirror via1 [expr {$xr1 + 0.22}] $yreset
+mirror via1 $xdrain $yreset
 
-# dip from the reset device's drain across to the strap between m3 and m1
-mirror vwire metal1 [expr {$xr3 + 0.22}] $yp $ydip 0.23
-mirror vwire metal1 [expr {-$a - 0.22}] $yn1 $yn2 0.23
-mirror hwire metal2 $ydip [expr {$xr3 + 0.22}] [expr {-$a - 0.22}]
-mirror via1 [expr {$xr3 + 0.22}] $ydip
-mirror via1 [expr {-$a - 0.22}] $ydip
+# ln crosses on the upper track and lp on the lower. each is the other turned a
+# half turn about the middle, so both pass the same wires at the same distances
+hwire metal2 $yupper $xln [expr {-$xg}]
+via1 $xln $yupper
+via1 [expr {-$xg}] $yupper
+hwire metal2 $ylower $xg [expr {-$xln}]
+via1 [expr {-$xln}] $ylower
+via1 $xg $ylower
 
 # inverter outputs sn and snb, sn on to the second inverter
-mirror vwire metal1 [expr {$xi - 0.415}] $yp [expr {$yn1 + 0.04}]
-mirror vwire metal1 [expr {$xj - 0.415}] $yp [expr {$yn1 + 0.04}]
-mirror hwire metal2 $yc $xj [expr {$xi - 0.415}]
-mirror via1 [expr {$xi - 0.415}] $yc
-mirror via1 $xj $yc
+mirror vwire metal1 [expr {$xi - 0.415}] $yp $yi
+mirror vwire metal1 [expr {$xj - 0.415}] $yp $yi
+mirror hwire metal2 $yreset $xj [expr {$xi - 0.415}]
+mirror via1 [expr {$xi - 0.415}] $yreset
+mirror via1 $xj $yreset
 
-# vssa of the isolation inverters: the first through the dummy, the second
-# through a local tap, both on to the edge straps
-mirror vwire metal1 [expr {$xi + 0.22}] [expr {$yn1 + 0.04}] $yn2 0.23
-rail p -6.45 -4.55 $yl
-rail p 4.55 6.45 $yl
-mirror vwire metal1 [expr {$xj + 0.22}] [expr {$yn1 + 0.04}] $yl 0.23
-mirror vwire metal1 -6.3 $yl $ym 0.3
+# dip from the reset device's drain across to the strap between m3 and m1
+set xdip [expr {-$a - 0.4}]
+mirror vwire metal1 [expr {$xr3 + 0.22}] $yp $ydip 0.23
+mirror vwire metal1 $xdip $yn1 $yn2 0.23
+mirror hwire metal2 $ydip [expr {$xr3 + 0.22}] $xdip
+mirror via1 [expr {$xr3 + 0.22}] $ydip
+mirror via1 $xdip $ydip
+
+# vssa of the inverters through a local tap, and on down to the dummies' tie and the edge strap
+rail p [expr {$xj - 0.5}] [expr {$xi + 0.5}] $yl
+rail p [expr {-$xi - 0.5}] [expr {-$xj + 0.5}] $yl
+mirror vwire metal1 [expr {$xj + 0.22}] $yi $yl 0.23
+mirror vwire metal1 [expr {$xi + 0.22}] $yi $yn2 0.23
+mirror vwire metal1 -6.3 $yn2 $ym 0.3
 
 # dummies tied to vssa on every terminal
-mirror hwire metal1 $yn2 -6.45 [expr {$xd + 0.335}]
-mirror rect metal1 [expr {$xd - 0.335}] [expr {$yn2 - 0.74}] [expr {$xd - 0.105}] $yn2
-mirror rect metal1 [expr {$xd - 0.335}] [expr {$yn2 - 0.74}] [expr {$xd + 0.145}] [expr {$yn2 - 0.51}]
+mirror hwire metal1 $yn2 -6.45 [expr {$xd + 0.56}]
+mirror rect metal1 [expr {$xd - 0.56}] [expr {$yn2 - 0.69}] [expr {$xd - 0.33}] $yn2
+mirror rect metal1 [expr {$xd - 0.56}] [expr {$yn2 - 0.69}] [expr {$xd + 0.28}] [expr {$yn2 - 0.46}]
 
 # tail from both input devices into the turned tail device
-rect metal1 [expr {-$a + 0.105}] [expr {$yn2 - 0.35}] [expr {$a - 0.105}] [expr {$yn2 + 0.13}]
+rect metal1 [expr {-$a + 0.33}] [expr {$yn2 - 0.3}] [expr {$a - 0.33}] [expr {$yn2 + 0.3}]
 vwire metal1 0 $yn2 [expr {$yt + 0.22}] 0.4
 rect metal1 -0.42 [expr {$yt - 0.22}] 0.42 $ym
 
@@ -255,7 +266,7 @@ mirror via1 -0.695 $yt
 via2 0 $yt
 
 # inputs out to the sides
-set yin [expr {$yn2 - 0.625}]
+set yin [expr {$yn2 - 0.575}]
 mirror hwire metal2 $yin -7.0 -$a
 mirror via1 -$a $yin 1
 
@@ -267,9 +278,9 @@ set xo1 2.9
 set xo2 4.1
 
 # nmos row under the shared vssa rail, pmos row on the bottom vdda rail
-set yln -7.04
-set ylp -10.05
-set vddbottom -11.34
+set yln [expr {$ym - 0.69}]
+set ylp [expr {$ym - 3.7}]
+set vddbottom [expr {$ym - 4.99}]
 
 device MQN2 nfet_01v8 0.42 0.15 -$xb $yln 0 1
 device MRN2 nfet_01v8 0.42 0.15 $xb $yln 0 1
@@ -319,9 +330,9 @@ vwire metal1 [expr {-$xo2 - 0.415}] [expr {$yln - 0.04}] [expr {$ylp - 0.29}]
 mirror vwire metal1 [expr {-$xo1 - 0.415}] $yln $ylp
 
 # latch tracks
-set tc -8.08
-set td -8.56
-set te -9.04
+set tc [expr {$ym - 1.73}]
+set td [expr {$ym - 2.21}]
+set te [expr {$ym - 2.69}]
 
 vwire metal1 [expr {-$xs - 0.415}] $yln $tc
 vwire metal1 [expr {$xs + 0.415}] $yln $td
@@ -342,9 +353,9 @@ via1 [expr {($xs + $xb) / 2}] $ylp
 
 # snb and rnb come down both sides of the core
 set xsnb [expr {$xj - 0.415}]
-mirror stack $xsnb $yb
-vwire metal3 $xsnb $yb $td 0.34
-vwire metal3 [expr {-$xsnb}] $yb $tc 0.34
+mirror stack $xsnb $yi
+vwire metal3 $xsnb $yi $td 0.34
+vwire metal3 [expr {-$xsnb}] $yi $tc 0.34
 via2 $xsnb $td
 via2 [expr {-$xsnb}] $tc
 hwire metal2 $td $xsnb -$xs
@@ -361,6 +372,7 @@ via1 [expr {-$xo2 - 0.415}] $tc
 
 # wells
 rect nwell -6.45 -0.8 6.45 3.05
+rect nwell [expr {-$a - 0.645}] [expr {$y5 - 1.5}] [expr {$a + 0.645}] -0.8
 rect nwell -6.45 [expr {$vddbottom - 0.44}] 6.45 [expr {$ylp + 0.82}]
 
 # vssa and vdda joined along the edges on metal3
@@ -382,10 +394,10 @@ foreach {name layer x y} [list INP metal2 -6.9 $yin INN metal2 6.9 $yin \
     port make [incr index]
 }
 
-tag ln metal1 [expr {$xln - 0.05}] $ye
-tag lp metal1 [expr {-$xln + 0.05}] $ye
-tag dip metal1 [expr {-$a - 0.22}] [expr {$ydip - 0.4}]
-tag din metal1 [expr {$a + 0.22}] [expr {$ydip - 0.4}]
+tag ln metal1 [expr {$xln - 0.05}] $ygaten
+tag lp metal1 [expr {-$xln + 0.05}] $ygaten
+tag dip metal1 $xdip [expr {$yn2 + 0.6}]
+tag din metal1 [expr {-$xdip}] [expr {$yn2 + 0.6}]
 tag clkc metal3 0 $ydip
 tag q metal2 [expr {-($xs + $xb) / 2}] [expr {$ylp + 0.6}]
 tag qb metal2 [expr {($xs + $xb) / 2}] [expr {$ylp + 0.6}]

@@ -85,11 +85,11 @@ set tab 3.2
 # comparator's input devices, whose threshold vcm follows
 set yt [expr {$yrb - $reach - 4.385}]
 set yr [expr {$yrb - $reach - 5.685}]
-set xrep [expr {$xs(1) + 0.22}]
-set xrept [expr {$xrep + 1.1}]
+set xrep [expr {$xs(1) + 0.445}]
+set xrept [expr {$xrep + 1.3}]
 set xright [expr {$xrb + 2.69}]
 
-device MREP nfet_01v8 0.7 0.15 $xrep $yt 0 1
+device MREP nfet_01v8 0.6 0.6 $xrep $yt 0 1
 device MREPT nfet_01v8 0.42 0.15 $xrept $yt 1 0
 
 rail [expr {$xcap + 0.37}] $xright $yr
@@ -109,11 +109,11 @@ hwire metal1 $ydown [expr {$xs(4) - 0.125}] [expr {$xs(5) + 0.125}] 0.3
 
 # vcm: rb's lower head down into the diode
 vwire metal1 $xs(1) $ydown $yt 0.23
-rect metal1 [expr {$xrep - 0.335}] [expr {$yt - 0.74}] [expr {$xrep - 0.105}] $yt
-rect metal1 [expr {$xrep - 0.335}] [expr {$yt - 0.74}] [expr {$xrep + 0.145}] [expr {$yt - 0.51}]
+rect metal1 [expr {$xrep - 0.56}] [expr {$yt - 0.69}] [expr {$xrep - 0.33}] $yt
+rect metal1 [expr {$xrep - 0.56}] [expr {$yt - 0.69}] [expr {$xrep + 0.28}] [expr {$yt - 0.46}]
 
 # rept between the diode and the tail replica
-hwire metal1 $yt [expr {$xrep + 0.22}] [expr {$xrept - 0.22}] 0.23
+hwire metal1 $yt [expr {$xrep + 0.445}] [expr {$xrept - 0.22}] 0.23
 
 # vssa: tail replica source, the guard ring and the capacitors' bottom plate
 vwire metal1 [expr {$xrept + 0.22}] $yt $yr 0.23
