@@ -53,9 +53,9 @@ let high_zero = span
 let low_one = -span
 let high_one = span
 
-* a tenth of the 1 mV noise, with room for the rounding of a step passed as 1e-05
+* a hundredth of the comparator noise, with room for the rounding of a step passed as 1e-05
 if resolution > 10.01u
-  echo "comp_memory: a step of $&resolution V cannot resolve a tenth of the 1 mV noise"
+  echo "comp_memory: a step of $&resolution V cannot resolve a hundredth of the comparator noise"
   quit 1
 end
 

@@ -16,10 +16,10 @@ comparator input-referred noise over the integration window
 * conversion and common to all 18 repeats, so it is left out of sigma and
 * printed on its own as slow_sigma.
 
-* check at tt: gm = 53 uS per input device and T = 0.88 ns give
-* sqrt(4kT*gamma/(gm*T)) = 0.49 mV for gamma = 2/3. the pair's thermal share of
-* the estimate is 0.71 mV because of the kit's short-channel excess noise. its
-* flicker noise above 1 MHz (0.58 mV) and the latch (0.40 mV) bring it to 1.0 mV.
+* check at tt: gm = 49 uS per input device at 6.2 uA and T = 1.29 ns on the
+* extracted core give sqrt(4kT*gamma/(gm*T)) = 0.42 mV for gamma = 2/3. the kit's
+* short-channel excess noise, the pair's flicker noise above 1 MHz and the latch
+* bring the estimate to 0.97 mV.
 
 .options sparse
 

@@ -4,7 +4,7 @@ import statistics
 
 VREF = 1.4
 LSB = 2 * VREF / 1024
-SIGMA_NOM_MV = 1.0
+SIGMA_NOM_MV = 0.97
 
 REPEATS = 18
 FRACTION_BITS = 6

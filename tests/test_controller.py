@@ -34,12 +34,12 @@ def code_decisions(code):
 
 
 def test_all_ones():
-    assert result([1] * 10, [1] * 18) == (1023, 18, 1023 * 64 + 45)
+    assert result([1] * 10, [1] * 18) == (1023, 18, 1023 * 64 + 44)
 
 
 def test_alternating():
     assert result([1, 0] * 5, [1, 0] * 9) == (682, 9, 682 * 64)
-    assert result([0, 1] * 5, [0] * 18) == (341, 0, 341 * 64 - 45)
+    assert result([0, 1] * 5, [0] * 18) == (341, 0, 341 * 64 - 44)
 
 
 def test_ignored_cycles_do_not_matter():
@@ -49,12 +49,12 @@ def test_ignored_cycles_do_not_matter():
 def test_clamp_at_zero():
     assert result([0] * 10, [0] * 18) == (0, 0, 0)
     assert result([0] * 10, [1] * 8 + [0] * 10) == (0, 8, 0)
-    assert result(code_decisions(1), [0] * 18) == (1, 0, 64 - 45)
+    assert result(code_decisions(1), [0] * 18) == (1, 0, 64 - 44)
 
 
 def test_clamp_at_the_top():
-    # nominal T[18] is 45/64, so only a wider table (2 mV, T[18] = 91/64) reaches 1023 + 63/64
-    assert result([1] * 10, [1] * 18)[2] == 65517
+    # nominal T[18] is 44/64, so only a wider table (2 mV, T[18] = 91/64) reaches 1023 + 63/64
+    assert result([1] * 10, [1] * 18)[2] == 65516
     assert result([1] * 10, [1] * 18, sigma_lsb=0.731428)[2] == 65535
     assert result([1] * 10, [0] * 18, sigma_lsb=0.731428)[2] == 1023 * 64 - 91
 
@@ -63,7 +63,7 @@ def test_ones_in_both_orders():
     early = result(code_decisions(600), [1] * 5 + [0] * 13)
     late = result(code_decisions(600), [0] * 13 + [1] * 5)
     assert early == late == (600, 5, 600 * 64 - 13)
-    assert result(code_decisions(600), [0] * 12 + [1] * 6)[2] == 600 * 64 - 10
+    assert result(code_decisions(600), [0] * 12 + [1] * 6)[2] == 600 * 64 - 9
 
 
 def test_frame_timing():

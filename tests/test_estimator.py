@@ -12,6 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE_1MV = [-45, -33, -26, -21, -17, -13, -10, -6, -3, 0,
              3, 6, 10, 13, 17, 21, 26, 33, 45]
 
+# sigma_nom = 0.97 mV = 0.354743 LSB
+TABLE_NOM = [-44, -32, -25, -20, -16, -13, -9, -6, -3, 0,
+             3, 6, 9, 13, 16, 20, 25, 32, 44]
+
 
 def test_lsb():
     assert estimator.LSB == pytest.approx(2.734375e-3, abs=1e-12)
@@ -22,9 +26,9 @@ def test_table_matches_typed_values():
     assert estimator.table(sigma_lsb, repeats=18) == [entry / 64 for entry in TABLE_1MV]
 
 
-def test_nominal_table_is_one_millivolt():
-    assert estimator.SIGMA_NOM_MV == 1.0
-    assert estimator.table(estimator.sigma_nom_lsb()) == [entry / 64 for entry in TABLE_1MV]
+def test_nominal_table_is_the_typical_noise():
+    assert estimator.SIGMA_NOM_MV == 0.97
+    assert estimator.table(estimator.sigma_nom_lsb()) == [entry / 64 for entry in TABLE_NOM]
 
 
 def test_rtl_table_matches_typed_values():
@@ -33,7 +37,7 @@ def test_rtl_table_matches_typed_values():
     entries = {}
     for k, sign, value in re.findall(r"5'd(\d+): ml_offset = (-?)8'sd(\d+);", text):
         entries[int(k)] = -int(value) if sign else int(value)
-    assert [entries.get(k) for k in range(19)] == TABLE_1MV
+    assert [entries.get(k) for k in range(19)] == TABLE_NOM
 
 
 def test_sv_output_is_the_committed_table():
@@ -43,8 +47,8 @@ def test_sv_output_is_the_committed_table():
 
 
 def test_estimate_adds_the_table():
-    assert estimator.estimate(640, 18) == 640 + 45 / 64
-    assert estimator.estimate(182, 0) == 182 - 45 / 64
+    assert estimator.estimate(640, 18) == 640 + 44 / 64
+    assert estimator.estimate(182, 0) == 182 - 44 / 64
     assert estimator.estimate(512, 9) == 512
 
 
@@ -58,7 +62,7 @@ def test_ones_in_both_orders_give_the_same_estimate(k):
 
 def test_estimate_clamps_at_both_ends():
     assert estimator.estimate(0, 0) == 0.0
-    assert estimator.estimate(1023, 18) == 1023 + 45 / 64
+    assert estimator.estimate(1023, 18) == 1023 + 44 / 64
     wide = 2.0e-3 / estimator.LSB
     assert estimator.estimate(1023, 18, sigma_lsb=wide) == 1023 + 63 / 64
     assert estimator.estimate(0, 0, sigma_lsb=wide) == 0.0

@@ -56,7 +56,7 @@ def gain_at(sigma_mv):
 
 
 def test_estimator_gain_follows_sigma():
-    # the table is built for 1.0 mV; at that sigma and no slow noise the gain is 9.8 dB
+    # at the table's own sigma and no slow noise the gain is about 9.8 dB
     nominal = gain_at(estimator.SIGMA_NOM_MV)
     assert nominal == pytest.approx(9.8, abs=1.0)
     assert abs(gain_at(2 * estimator.SIGMA_NOM_MV) - nominal) > 1.0
