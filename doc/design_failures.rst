@@ -347,6 +347,13 @@ bench on the kept sizes at ss_cold (schematic, eight samples, samples 1 to 8) ga
 to 0.81 mV, SNDR from 65.4 to 65.8 dB and estimator gain from 7.5 to 8.0 dB, where sample 5 had
 missed by 4.3 dB.
 
+The redrawn core put 2.6 fF of wiring on each of ln and lp against the 2 fF estimate, most of it
+between the source and drain strips of the 2 um latch devices. Extracted and without mismatch,
+sigma is 0.97 mV at tt, 0.74 mV at ss_cold, 1.21 mV at ss_hot, 0.81 mV at ff_cold and 1.29 mV at
+ff_hot, within 0.013 mV of the schematic estimates, and the decision at 1.4 mV takes 5.98 ns at
+ss_cold (``signoff sim signoff/phomlesar.toml comp_noise comp_delay`` at each corner). The
+estimator table was built again for sigma_nom = 0.97 mV.
+
 Model agreement at a tie
 ------------------------
 
