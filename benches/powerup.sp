@@ -41,8 +41,8 @@ xdrive dlow dhigh dlow dlow dlow dlow dlow dlow dlow dlow dlow
 + vref vdda 0 drivers
 
 * comparator input gates, all that the comparator adds to the top plates
-cinp topn 0 2f
-cinn topp 0 2f
+cinp topn 0 3.5f
+cinn topp 0 3.5f
 
 .control
 save v(vcm) v(topp) v(topn)

@@ -73,8 +73,10 @@ def drive():
          "and at the operating point; low threshold, since VCM + Vt of a thick device exceeds VDDA at ss, -40 C")
     note(860, 160, "gate at VDDA at most and plates between 0 and VREF, so thin oxide stays within 1.98 V; "
          "L = 1 keeps their off leakage under 0.1 nA at ff, 125 C")
-    mos("n", "MKP", 900, 300, 0.5, 1, "TOPP", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
-    mos("n", "MKN", 1200, 300, 0.5, 1, "TOPN", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
+    note(860, 190, "1 um wide: at ss, -40 C they have about 0.15 V of overdrive, and the top plates must "
+         "reach VCM within the reset length")
+    mos("n", "MKP", 900, 300, 1, 1, "TOPP", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
+    mos("n", "MKN", 1200, 300, 1, 1, "TOPN", "TB", "VCM", "VSSA", model="nfet_01v8_lvt", length=1)
 
     note(1460, -130, "top-plate route over the array to the comparator")
     capacitor("CWTP", 1500, -200, "TOPP", "VSSA", "30f")

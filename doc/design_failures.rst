@@ -377,4 +377,25 @@ all 18 repeats over and moves X by 2 T[18] = 1.41 LSB. Three attempts were made.
 
 The transistor conversions are noiseless, so this tie decides the code. With the comparator's
 noise of about 0.9 mV the same level would count about 9 ones, and the tie has no effect on a
-real conversion. The row stays open with its best figure, 1.41 LSB at ss_cold.
+real conversion. The row stayed open with its best figure, 1.41 LSB at ss_cold.
+
+4. The model now takes the comparator's memory from the ``comp_memory`` bench: the threshold
+   after a 0 and after a 1, and the step of the residue on the floating top plates at each change
+   of decision (7 to 12 uV on the drawn core, from the coupling of the latched state into the
+   inputs). On the redrawn core the offset without mismatch is 0.009 mV at ss_cold and at most
+   0.038 mV at any corner, so the residue of -0.242 mV at -0.152 V lies a quarter of a millivolt
+   clear of the threshold. The ``signoff run`` of ``signoff/phomlesar.toml`` on the redrawn core
+   (run D) gave 0 LSB at all 40 level and corner pairs, and the row is met.
+
+Top plates slow to reach VCM after the replica was resized
+----------------------------------------------------------
+
+With the replica at the input pair's 0.6/0.6 um, VCM at ss_cold came out 0.901 V, and the
+``powerup`` bench at ss_cold stopped without a figure: the top plates still moved by 3 mV over
+the last 4 us of its 16 us. A 24 us run gave 341 reset cycles against the limit of 320 (230 with
+the former replica). VCM itself settles in about 1 us. The top plates follow it through the
+keepers (nfet_01v8_lvt, 0.5/1 um), whose gate sits at VDDA, so at 1.62 V and -40 C they have only
+about 0.15 V of overdrive and a time constant of about 3.5 us on 15.4 pF, which a few millivolts
+of VCM move a long way. The keepers are now 1 um wide, with 86 pA of off leakage at ff, 125 C
+and 0.9 V, and ss_cold needs 233 cycles (``signoff sim signoff/phomlesar.toml powerup --corner
+ss_cold,ss_hot``, with ss_hot at 181).
