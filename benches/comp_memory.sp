@@ -188,8 +188,8 @@ alterparam trial_one = $&held
 alterparam t_open = 46n
 reset
 
-* 50 ps gives the drift and the decision time of a 20 ps step to within 0.1 uV and 5 ps
-tran 50p 578n
+* the plates sit only a search step above the threshold, which a coarser time step moves
+tran 20p 578n
 let t_end = time[length(time) - 1]
 if t_end < 577.9n
   echo "comp_memory: the repeats' transient stopped at $&t_end s"
@@ -220,6 +220,8 @@ alterparam above = $&falling
 alterparam trial_one = $&falling
 alterparam t_open = 1
 reset
+
+* 50 ps gives the decision time of a 20 ps step to within 5 ps
 tran 50p 94n
 let half = v(VDDA)[0]/2
 set half_v = $&half

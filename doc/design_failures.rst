@@ -399,3 +399,12 @@ about 0.15 V of overdrive and a time constant of about 3.5 us on 15.4 pF, which 
 of VCM move a long way. The keepers are now 1 um wide, with 86 pA of off leakage at ff, 125 C
 and 0.9 V, and ss_cold needs 233 cycles (``signoff sim signoff/phomlesar.toml powerup --corner
 ss_cold,ss_hot``, with ss_hot at 181).
+
+Drift transient at a coarser time step
+--------------------------------------
+
+The drift transient of ``comp_memory`` sets the floating plates one search step (10 uV) above
+the threshold that the 20 ps trials found. At a 50 ps step the comparator's threshold moves by a
+few microvolts, and at tt sample 2 of ``make model`` the first repeat no longer turned the
+decision from 0 to 1, so the deck stopped. The drift transient keeps the 20 ps step of the
+search. Only the small-overdrive decision, 0.1 mV past the threshold, runs at 50 ps.
