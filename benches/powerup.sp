@@ -1,7 +1,7 @@
 phomlesar powerup: reset cycles after a supply ramp until VCM and the top plates have settled
 .param tclk=31.25n
 .param tramp=1u
-.param tstop=16u
+.param tstop=32u
 .param ttail=4u
 
 .csparam tclk_c={tclk}

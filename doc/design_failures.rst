@@ -400,6 +400,14 @@ of VCM move a long way. The keepers are now 1 um wide, with 86 pA of off leakage
 and 0.9 V, and ss_cold needs 233 cycles (``signoff sim signoff/phomlesar.toml powerup --corner
 ss_cold,ss_hot``, with ss_hot at 181).
 
+The tail of that settling is slow enough that 16 us was too short a run. At the crossing of slow
+and cold with low resistors VCM is 0.931 V, and the top plates still moved by 1.15 mV over the
+last 4 us, so ``make crossings`` stopped there without a figure. At ss_cold the end value itself
+was still creeping, which understated the reset length by 5 cycles. The bench now runs for
+32 us. Runs of 32 and 40 us give the same figures, 238 cycles at ss_cold and 241 at the
+crossing (``signoff sim benches/crossings.toml powerup --corner ss_cold_lowrc,ss_cold --at
+tstop=32e-6`` and the same at 40e-6), and 181 at ss_hot.
+
 Drift transient at a coarser time step
 --------------------------------------
 
