@@ -16,18 +16,15 @@ Run C is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/compara
 earlier run B also had gave the same figures in both. Results marked
 "outside CI" come from the runs recorded in Runs outside CI.
 
-The comparator was then resized for mismatch (R4-1, R4-6, R4-8), and its layout is being drawn
-again, so the R4 rows give the figures that exist today, each with its run:
+The comparator was then resized for mismatch (R4-1, R4-6, R4-8) and drawn again, and the R4
+rows give the figures of two runs:
 
-- Run S is the set of block runs on the resized ``comparator`` and ``vcm_bias`` schematics with
-  estimated wiring on the latch and drain nodes (Design failures, Comparator noise spread over
-  mismatch), made with ``signoff sim`` on 2026-12-24: ``comp_noise`` at the five corners,
-  ``comp_delay`` at tt, ss_cold and ff_hot, ``comp_offset`` over 40 fixed-seed samples at tt, and
-  the model bench at ss_cold over samples 1 to 8. Its figures are schematic figures, not yet
-  extracted.
-- Run P is ``psrr`` with the ripple at three phases of both polarities, at tt and ss_cold, on
-  the former comparator core (0.7/0.15 um input pair, extracted), made with ``signoff sim`` on
-  2026-12-24.
+- Run D is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` from
+  this tree on 2026-12-25, over all five corners, with the redrawn comparator and ``vcm_bias``
+  extracted and the other leaves as schematics.
+- Run Y is ``make yield MC=40`` (Yield over mismatch) on 2026-12-25: the model bench at every
+  corner and ``comp_offset`` at tt, each over 40 fixed-seed mismatch samples on the extracted
+  cells.
 - The review run is the model bench at tt, ss_cold and ss_hot over 40 fixed-seed samples on the
   former core (``signoff sim signoff/phomlesar.toml model --corner ss_cold --samples 40`` and
   the same at the other two corners), made for the review of the complete converter.
@@ -223,9 +220,10 @@ again, so the R4 rows give the figures that exist today, each with its run:
      - The model bench over 40 samples at every corner, outside CI (``make yield MC=40``, Yield
        over mismatch), every sample at least 60 dB and 5 dB or each miss listed, the design
        failure Comparator noise spread over mismatch, and the CI rows sndr and estimator_gain
-       (4 samples). Run S, model at ss_cold, samples 1 to 8 on the schematic: sigma 0.73 to
-       0.81 mV, SNDR 65.4 to 65.8 dB and estimator gain 7.5 to 8.0 dB, where sample 5 had
-       55.7 dB before. ``make yield MC=40`` on the resized core is still to be run.
+       (4 samples). Run Y: all 200 samples meet both rows. The least SNDR is 61.99 dB (ff_hot,
+       sample 20) and the least gain 6.76 dB (ff_hot, sample 24), and sigma over the samples
+       runs from 0.711 mV (ss_cold) to 1.311 mV (ff_hot). At ss_cold the least SNDR is
+       65.51 dB, where the review run had 53.05 dB.
    * - R4-2
      - The untrimmed offset uses up the -1 dBFS headroom. The offset sigma was 52.4 mV over 40
        samples (largest 123 mV, outside CI), and a -1 dBFS peak lies 152 mV inside full scale,
@@ -235,9 +233,9 @@ again, so the R4 rows give the figures that exist today, each with its run:
        puts clipping at -1 dBFS beyond 5.8 sigma.
      - Own row comparator_offset_40 (sigma of 40 ``comp_offset`` samples at tt, at most 21 mV),
        the locked report comparator_offset, and a model case at the largest of the 40 offsets
-       (``make yield``, Yield over mismatch, Offset against headroom). Run S: 13.95 mV over 40
-       samples (14.76 mV over the first 10), largest 26.3 mV, on the schematic. The model case
-       at the largest offset is still to be run.
+       (``make yield``, Yield over mismatch, Offset against headroom). Run D: 12.94 mV over 40
+       samples and 15.11 mV over the first 10. Run Y: the largest of the 40 offsets is -25.6 mV
+       (sample 1), and the model of tt sample 1 gives 64.99 dB and 8.20 dB of gain with it.
    * - R4-3
      - The repeats and the table are never exercised on transistors, because every noiseless
        transistor run ends with k = 0 or 18. The one transistor fact about them was adverse: at
@@ -251,8 +249,10 @@ again, so the R4 rows give the figures that exist today, each with its run:
        that its last decision left.
      - Own rows comparator_hysteresis (at most 0.1 mV), held_residue_drift (at most 0.05 LSB)
        and decision_small_overdrive (at most 15.625 ns) at every corner, the model's memory in
-       the rows sndr, estimator_gain and model_agreement. No figure yet: the rows run first on
-       the redrawn, extracted core.
+       the rows sndr, estimator_gain and model_agreement. Run D: no hysteresis at any corner
+       within the 10 uV search, a drift of 0.0027 (ss_cold) to 0.0043 LSB (ff_cold), a
+       decision at 0.1 mV in 4.63 (ff_cold) to 7.07 ns (ff_hot), and model_agreement 0 LSB at
+       all 40 level and corner pairs.
    * - R4-4
      - Every supply-ripple edge fell on a rising clock edge, in the comparator's reset phase,
        so supply rejection was judged only as a static shift (0 LSB at every corner in run C).
@@ -260,8 +260,8 @@ again, so the R4 rows give the figures that exist today, each with its run:
      - The ripple runs at three phases of both polarities in one transient, with edges early
        in the evaluations at c + 0.5 for c = 3 mod 8 and c = 4 mod 8 and an edge 1 ns before
        TPS falls, and the row takes the worst frame.
-     - ``psrr``, row supply_rejection at every corner. Run P: 0 LSB at tt and ss_cold at every
-       phase, on the former core. The other corners and the resized core are still to be run.
+     - ``psrr``, row supply_rejection at every corner. Run D: 0 LSB at every corner, with the
+       same code (517.6875) in the clean frame and in all six ripple frames.
    * - R4-5
      - The drawn latch nodes were loaded unequally (ln 418 aF and lp 440 aF to VSSA, 278 and
        288 aF to CLKC), which gave about -0.25 mV of offset without mismatch and the tie where
@@ -270,9 +270,9 @@ again, so the R4 rows give the figures that exist today, each with its run:
      - The redrawn core routes ln and lp alike, on the same tracks with the same neighbours and
        the same overlap with the clock.
      - Own row comparator_offset_nominal (mean of the ``comp_memory`` thresholds, at most
-       0.1 mV at every corner) and model_agreement. Former core, ``convert`` post on the
-       ``make corners`` runs (outside CI): -0.238 mV (ss_cold) to -0.262 mV (tt, ff_cold and
-       ff_hot). The redrawn core is still to be extracted.
+       0.1 mV at every corner) and model_agreement. Run D: 0.001 mV (ff_cold and ff_hot) to
+       0.038 mV (ss_hot), against -0.238 to -0.262 mV on the former core. Extracted, ln and lp
+       carry 3.730 and 3.743 fF, with 0.318 and 0.319 fF to CLKC.
    * - R4-6
      - The offset repair alone lowers sigma under its floor. A 1.4/0.3 um pair cuts the offset
        to about 11 mV but scales sigma by about 0.84, to 0.70 mV at ff_cold and 0.56 mV in the
@@ -283,9 +283,9 @@ again, so the R4 rows give the figures that exist today, each with its run:
        latch nmos 2/0.2 um and pmos 2/0.35 um, both low-threshold. The knob that keeps sigma up
        is the capacitance on ln, lp, dip and din.
      - ``comp_noise`` at every corner (row comparator_noise, 0.7 to 1.5 mV), ``comp_delay``
-       (row comparator_decision), the model rows and ``make yield``. Run S, schematic: sigma
-       0.96 (tt), 0.75 (ss_cold), 1.20 (ss_hot), 0.80 (ff_cold) and 1.28 mV (ff_hot), and a
-       decision at 1.4 mV of 4.89 ns at ss_cold. The extracted figures are still to come.
+       (row comparator_decision), the model rows and ``make yield``. Run D, extracted: sigma
+       0.97 (tt), 0.74 (ss_cold), 1.21 (ss_hot), 0.81 (ff_cold) and 1.29 mV (ff_hot), and a
+       decision at 1.4 mV in 5.98 ns at ss_cold. The table is built for sigma_nom = 0.97 mV.
    * - R4-7
      - A repeats bench with injected noise measures only its own source, since the histogram
        of k is binomial for any comparator whose threshold holds still, and a 0.1 LSB row on
@@ -294,7 +294,7 @@ again, so the R4 rows give the figures that exist today, each with its run:
      - No noise is injected in CI. The noiseless transistor facts of R4-3 are measured and the
        model takes them.
      - Own rows comparator_hysteresis, held_residue_drift and decision_small_overdrive, and the
-       model's memory in model_agreement. No figure yet, as in R4-3.
+       model's memory in model_agreement, with the figures of R4-3.
    * - R4-8
      - The VCM replica's own mismatch drives the spread. A 0.7/0.15 um replica puts about
        24 mV on VCM, which reached +42 mV in the 40 samples, and neither the VCM level nor more
@@ -303,28 +303,35 @@ again, so the R4 rows give the figures that exist today, each with its run:
      - The replica MREP is drawn at the input pair's own W and L, 0.6/0.6 um, which lowers the
        sigma of VCM with no extra current.
      - The model bench over mismatch (``make yield``), in which each sample's ``comp_noise``
-       runs at the VCM that its own replica sets. Run S, model at ss_cold, samples 1 to 8:
-       sigma 0.73 to 0.81 mV. No row prints the VCM spread itself yet.
+       runs at the VCM that its own replica sets, and own row vcm_spread (sigma of VCM over 40
+       samples at every corner, at most 10 mV). Run D: 7.35 (ff_hot) to 7.68 mV (ss_cold).
+       Without mismatch VCM is 0.827 V (ff_hot) to 0.901 V (ss_cold), 1 mV above the 0.9 V
+       that the architecture names at ss_cold, and 0.931 V at the slow, cold, low-resistor
+       crossing (Runs outside CI), where every block still meets its rows. No row holds the
+       level, so both excesses stay listed.
    * - R4-9
      - The 26 mV offset budget had no gate, and 10 samples read between 0.55 and 1.45 of the
        true sigma, so a 35 mV design reads under 26 mV for one seed in six.
      - medium
      - Own row comparator_offset_40 holds the sigma of 40 ``comp_offset`` samples at tt to at
        most 21 mV, so that 26 mV holds with 95 % confidence.
-     - Row comparator_offset_40 and a model case at the largest offset (``make yield``). Run S:
-       13.95 mV over 40 samples, largest 26.3 mV, on the schematic.
+     - Row comparator_offset_40 and a model case at the largest offset (``make yield``). Run D:
+       12.94 mV over 40 samples. Run Y: largest offset -25.6 mV, met by the model case.
    * - R4-10
      - The ripple phases missed the deck's closest decision, bit 1 at cycle 11.5, 0.42 to
        0.68 mV from its threshold, which a phase in the bit-0 evaluation alone never reaches.
      - medium
      - Phases are named by evaluation index modulo 8 as in R4-4, and the deck keeps its level
        of 5.75 LSB so that no trial is a tie.
-     - ``psrr``, row supply_rejection at every corner. Run P: 0 LSB at tt and ss_cold at every
-       phase, on the former core.
+     - ``psrr``, row supply_rejection at every corner. Run D: 0 LSB at every corner and phase.
 
 The review left one budget open, the CPU time of one converter transient. One two-frame
 conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
 vdiff=1.3024 under ``/usr/bin/time`` on 2026-12-24, user plus system time), and the ``.ci/run``
 of run C took 32 min 42 s of wall time on 8 cores, over the 30 minutes that CI aims at: the
 model gap in every ``convert`` post, the model bench and the planted CDAC fault, which reruns the
-model at every corner and sample with two workers (641 s), take most of the rise.
+model at every corner and sample with two workers (641 s), take most of the rise. The comparator
+offset is now found by a coarse search and a fine one around its result, and the ``make test``
+that made run D took 25 min 37 s of wall time on 8 cores, counting the Python environment, the
+netlists and the layouts: 1192 s for the rows of ``signoff/phomlesar.toml`` and 317 s for its
+three faults.

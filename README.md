@@ -24,7 +24,7 @@ wider range of corners (datasheet, Changes from the published design).
 | `bootswitch` | [design/bootswitch.sch](design/bootswitch.sch) | schematic only | `bootswitch` | thin_oxide_stress, tracking_error |
 | `cdac` | [design/cdac.sch](design/cdac.sch), typed out by `design/cdac_array.py` | schematic only | `topplate`, `cdac_mm` | topplate_switch, top_plate_gain, cdac_offset |
 | `comparator` | [design/comparator.sch](design/comparator.sch) | [layout/comparator.tcl](layout/comparator.tcl) | `comp_noise`, `comp_delay`, `comp_offset`, `comp_memory` | comparator_noise, comparator_decision, comparator_node_stress, comparator_offset, comparator_offset_40, comparator_offset_nominal, comparator_hysteresis, held_residue_drift, decision_small_overdrive |
-| `vcm_bias` | [design/vcm_bias.sch](design/vcm_bias.sch) | [layout/vcm_bias.tcl](layout/vcm_bias.tcl) | `powerup` and the comparator benches | reset_length |
+| `vcm_bias` | [design/vcm_bias.sch](design/vcm_bias.sch) | [layout/vcm_bias.tcl](layout/vcm_bias.tcl) | `vcm`, `powerup` and the comparator benches | vcm_spread, reset_length |
 | `drivers` | [design/drivers.sch](design/drivers.sch), typed out by `design/drivers_slices.py` | schematic only | `powerup`, `power` | reset_length, power |
 | `phomlesar`, `phomlesar_cosim` | [spice/phomlesar.spice](spice/phomlesar.spice), [spice/phomlesar_cosim.spice](spice/phomlesar_cosim.spice) | the leaves' | `convert`, `psrr`, `power` | conversion, conversion_typ, model_agreement, held_common_mode, supply_rejection, power |
 | `sar_ctrl` | [rtl/sar_ctrl.sv](rtl/sar_ctrl.sv) | [flow/](flow/) (stock OpenROAD flow) | `logic`, `flow` | logic_bench, logic_reset, flow_route, flow_setup, flow_hold |
@@ -56,24 +56,23 @@ every row with its minimum, typical and maximum. The headline rows are:
 
 | row | limit | result | corners | source, run |
 |---|---|---|---|---|
-| conversion, code error of eight DC inputs | at most 2 LSB | 0.79 LSB | all five | transistors, run C |
-| conversion at typical | at most 1 LSB | 0.79 LSB | tt | transistors, run C |
-| model agreement on the eight DC codes | at most 1 LSB | 0 LSB, except 1.41 LSB at ss_cold and -0.152 V (open) | all five | model against transistors, run C |
-| SNDR at -1 dBFS | at least 60 dB | 60.8 dB, worst sample | all five, 4 samples | model, run C |
-| estimator gain | at least 5 dB | 6.0 dB, worst sample | all five, 4 samples | model, run C |
-| SNDR at typical (stretch) | at least 64 dB | 64.2 dB, worst sample | tt, 4 samples | model, run C |
-| comparator noise sigma | 0.7 to 1.5 mV | 0.75 (ss_cold) to 1.28 mV (ff_hot) | all five | schematic, `.noise` estimate, run S |
-| comparator decision at 1.4 mV | at most 10 ns | 4.89 ns | ss_cold | schematic, run S |
-| comparator offset before trim, sigma of 40 samples | at most 21 mV | 13.95 mV | tt | schematic, run S |
-| supply rejection, mid-scale code shift | at most 1 LSB | 0 LSB at every phase | tt, ss_cold | transistors, run P |
-| power from VDDA and VREF | at most 150 uW | 87.0 uW at negative full scale | tt | transistors, run C |
+| conversion, code error of eight DC inputs | at most 2 LSB | 0.60 LSB | all five | transistors, run D |
+| conversion at typical | at most 1 LSB | 0.60 LSB | tt | transistors, run D |
+| model agreement on the eight DC codes | at most 1 LSB | 0 LSB | all five | model against transistors, run D |
+| SNDR at -1 dBFS | at least 60 dB | 61.99 dB, worst of 200 samples | all five, 40 samples each | model, run Y |
+| estimator gain | at least 5 dB | 6.76 dB, worst of 200 samples | all five, 40 samples each | model, run Y |
+| SNDR at typical (stretch) | at least 64 dB | 64.77 dB, worst of 40 samples | tt | model, run Y |
+| comparator noise sigma | 0.7 to 1.5 mV | 0.74 (ss_cold) to 1.29 mV (ff_hot) | all five | extracted comparator, `.noise` estimate, run D |
+| comparator decision at 1.4 mV | at most 10 ns | 5.98 ns | ss_cold | extracted comparator, run D |
+| comparator offset before trim, sigma of 40 samples | at most 21 mV | 12.94 mV | tt | extracted comparator, run D |
+| VCM spread, sigma of 40 samples | at most 10 mV | 7.68 mV | all five | extracted `vcm_bias`, run D |
+| supply rejection, mid-scale code shift | at most 1 LSB | 0 LSB at every phase | all five | transistors, run D |
+| power from VDDA and VREF | at most 150 uW | 87.5 uW at negative full scale | tt | transistors, run D |
+| comparator node stress | at most 1.98 V | 2.13 V (open) | ff_cold | extracted comparator, run D |
 
-Run C is the `signoff run` of both configurations that `.ci/run` made on a clean clone on
-2026-12-24, with the former comparator (0.7/0.15 um input pair) and `vcm_bias` extracted and the
-other leaves as schematics. Run S holds the block runs of the resized comparator and `vcm_bias`
-schematics with estimated wiring, and run P the supply ripple at three phases of both polarities
-on the former core (Design review, R4). The resized cells are being drawn again, so these
-figures are replaced by those of the next sign-off run. The transistor runs are noiseless,
+Run D is the `signoff run` of both configurations from this tree on 2026-12-25, with the
+comparator and `vcm_bias` extracted from their layouts and the other leaves as schematics; run Y
+is `make yield MC=40` on the same day (Yield over mismatch). The transistor runs are noiseless,
 because ngspice devices are silent in transient, so noise is judged by the model, which takes
 each corner's CDAC steps and comparator offset, memory and noise from block simulations at that
 corner and sample.
