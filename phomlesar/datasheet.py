@@ -525,6 +525,11 @@ def characteristic(config, root, row, values, status, pending, run):
     if not values:
         raise ReadError(f"{run}: row {name} has no figure (status {status!r})")
     expected = expected_corners(config, row)
+    kept = [value for value in values if value.corner in expected]
+    if len(kept) < len(values):
+        # make yield runs the model at every corner, also for a row of the typical corner only
+        values = kept
+        status = restated(row, status, values)
     missing = [corner for corner in expected if corner not in {value.corner for value in values}]
     if missing:
         raise ReadError(f"{run}: row {name} has no figure at {', '.join(missing)}")
@@ -537,6 +542,15 @@ def characteristic(config, root, row, values, status, pending, run):
                           "" if typical is None else number_text(typical),
                           number_text(max(value.number for value in values)), row.get("unit", ""),
                           limit_text(row), source_text(config, root, row, values), status, worst(row, values))
+
+
+def restated(row, status, values):
+    """A run's met or missed, judged again over the values at the row's own corners."""
+    word, space, rest = status.partition(" ")
+    if word not in ("met", "missed"):
+        raise ReadError(f"row {row['name']}: status {status!r} cannot be judged again at its own corners")
+    held = all(margin(row, value.number) >= 0 for value in values)
+    return ("met" if held else "missed") + space + rest
 
 
 def run_characteristics(config, root, folder, pending, only_listed=False):
