@@ -356,12 +356,14 @@ def test_a_row_without_tt_has_no_typical():
     assert datasheet.typical_value({"name": "decision", "max": 10.0}, [value("ss_cold", 4.89)]) is None
 
 
+TWO_CORNERS = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ff_hot", "process": "ff"}],
+               "bench": [{"name": "model", "command": "python3 -m phomlesar.model_bench"}]}
+TT_ROW = {"name": "sndr_typ", "figure": "model.sndr_db", "min": 64.0, "unit": "dB", "corners": ["tt"]}
+
+
 def test_a_row_of_one_corner_is_judged_there_in_a_run_of_every_corner():
-    config = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ff_hot", "process": "ff"}],
-              "bench": [{"name": "model", "command": "python3 -m phomlesar.model_bench"}]}
-    row = {"name": "sndr_typ", "figure": "model.sndr_db", "min": 64.0, "unit": "dB", "corners": ["tt"]}
     values = [value("tt", 64.8, sample=1), value("ff_hot", 62.0, sample=1), value("tt", 65.2, sample=2)]
-    row_figures = datasheet.characteristic(config, None, row, values, "missed on the schematic (stretch)",
+    row_figures = datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "missed on the schematic (stretch)",
                                            set(), "yield")
     assert (row_figures.least, row_figures.greatest) == ("64.8", "65.2")
     assert row_figures.status == "met on the schematic (stretch)"
@@ -369,21 +371,15 @@ def test_a_row_of_one_corner_is_judged_there_in_a_run_of_every_corner():
 
 
 def test_a_row_of_one_corner_missed_there_stays_missed():
-    config = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ff_hot", "process": "ff"}],
-              "bench": [{"name": "model", "command": "python3 -m phomlesar.model_bench"}]}
-    row = {"name": "sndr_typ", "figure": "model.sndr_db", "min": 64.0, "unit": "dB", "corners": ["tt"]}
     values = [value("tt", 63.9, sample=1), value("ff_hot", 62.0, sample=1)]
-    row_figures = datasheet.characteristic(config, None, row, values, "missed on the schematic", set(), "yield")
+    row_figures = datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "missed on the schematic", set(), "yield")
     assert row_figures.status == "missed on the schematic"
 
 
 def test_a_status_that_cannot_be_judged_again_fails():
-    config = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ff_hot", "process": "ff"}],
-              "bench": [{"name": "model", "command": "python3 -m phomlesar.model_bench"}]}
-    row = {"name": "sndr_typ", "figure": "model.sndr_db", "min": 64.0, "unit": "dB", "corners": ["tt"]}
     values = [value("tt", 64.8, sample=1), value("ff_hot", 62.0, sample=1)]
     with pytest.raises(ReadError, match="cannot be judged again"):
-        datasheet.characteristic(config, None, row, values, "measured", set(), "yield")
+        datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "measured", set(), "yield")
 
 
 def test_characteristics_come_from_the_runs_by_name(tmp_path):
