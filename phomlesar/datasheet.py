@@ -525,11 +525,9 @@ def characteristic(config, root, row, values, status, pending, run):
     if not values:
         raise ReadError(f"{run}: row {name} has no figure (status {status!r})")
     expected = expected_corners(config, row)
-    kept = [value for value in values if value.corner in expected]
-    if len(kept) < len(values):
-        # make yield runs the model at every corner, also for a row of the typical corner only
-        values = kept
-        status = restated(row, status, values)
+    beyond = beyond_corners(values, expected)
+    if beyond:
+        raise ReadError(f"{run}: row {name} was judged at {', '.join(beyond)}, beyond its own corners")
     missing = [corner for corner in expected if corner not in {value.corner for value in values}]
     if missing:
         raise ReadError(f"{run}: row {name} has no figure at {', '.join(missing)}")
@@ -544,19 +542,16 @@ def characteristic(config, root, row, values, status, pending, run):
                           limit_text(row), source_text(config, root, row, values), status, worst(row, values))
 
 
-def restated(row, status, values):
-    """A run's met or missed, judged again over the values at the row's own corners."""
-    word, space, rest = status.partition(" ")
-    if word not in ("met", "missed"):
-        raise ReadError(f"row {row['name']}: status {status!r} cannot be judged again at its own corners")
-    held = all(margin(row, value.number) >= 0 for value in values)
-    return ("met" if held else "missed") + space + rest
+def beyond_corners(values, expected):
+    return sorted({value.corner for value in values} - set(expected))
 
 
-def run_characteristics(config, root, folder, pending, only_listed=False):
+def run_characteristics(config, root, folder, pending, only_listed=False, left_out=None):
     """A Characteristic for each row of a configuration from one run folder's values and table.
 
-    only_listed keeps the rows in the run's table, for a run of a few benches."""
+    only_listed keeps the rows in the run's table, for a run of a few benches. signoff sim judges a
+    row at every corner that it is given, so a row that such a run took beyond its own corners is
+    named in left_out instead."""
     rows = {row["name"]: row for row in config.get("spec", [])}
     values = read_values(Path(folder) / "spec" / "values.csv", rows)
     status = read_status(Path(folder) / "spec" / "table.md", rows)
@@ -568,8 +563,15 @@ def run_characteristics(config, root, folder, pending, only_listed=False):
         if absent:
             raise ReadError(f"{folder}: the run has no line for rows {', '.join(absent)}, so it is older than "
                             "the configuration")
-    return [characteristic(config, root, row, values.get(name, []), status[name], pending, folder)
-            for name, row in rows.items() if name in status]
+    result = []
+    for name, row in rows.items():
+        if name not in status:
+            continue
+        if left_out is not None and beyond_corners(values.get(name, []), expected_corners(config, row)):
+            left_out.append(name)
+            continue
+        result.append(characteristic(config, root, row, values.get(name, []), status[name], pending, folder))
+    return result
 
 
 def characteristics(signoff_folder, config_folder, pending_path=None):
@@ -663,6 +665,16 @@ def reset_text(row):
             "conversion after reset is valid.")
 
 
+def left_out_text(names):
+    if not names:
+        return ""
+    plural = len(names) > 1
+    return (f" The row{'s' if plural else ''} {words(f'``{name}``' for name in names)} of fewer corners "
+            f"{'are' if plural else 'is'} left out, because ``signoff sim`` judges a row at every corner of its "
+            "run and ``make yield`` runs the model at all of them. Yield over mismatch gives the samples of "
+            "each corner.")
+
+
 def check_files(folder, names):
     for name in names:
         if not (Path(folder) / name).is_file():
@@ -696,9 +708,9 @@ def write(args):
     check_files(args.doc, [f"model_spectrum_{corner}.png" for corner in corners]
                 + ["model_corners.png", "comparator_layout.png", "yield.rst", "yield_sndr_sigma.png"])
 
-    mismatch = []
+    mismatch, left_out = [], []
     for folder in args.yield_runs:
-        rows = run_characteristics(config, root, folder, set(), only_listed=True)
+        rows = run_characteristics(config, root, folder, set(), only_listed=True, left_out=left_out)
         if not rows:
             raise ReadError(f"{folder} holds no rows")
         mismatch += rows
@@ -782,7 +794,8 @@ def write(args):
         *heading("Yield over mismatch", "^"),
         paragraph("These rows are taken over the mismatch samples of ``make yield`` at the corners of "
                   "sign-off, and every sample must meet its limit. Each sample's record, with the worst of "
-                  "every corner and the samples under a limit, is kept in Yield over mismatch."),
+                  "every corner and the samples under a limit, is kept in Yield over mismatch."
+                  + left_out_text(left_out)),
         "",
         characteristics_table(mismatch),
         "",
@@ -802,8 +815,8 @@ def write(args):
     ]
     if items:
         sections += [
-            paragraph("Each item below is still run, and sign-off prints it as open. An item under a spec key "
-                      "is a row that is not met."),
+            paragraph("An item under a spec key is a row that is not met, which sign-off still runs and prints "
+                      "as open. An item under a key without a colon is a part of the design not built yet."),
             "",
             rst_table(["item", "reason"], [[f"``{key}``", reason] for key, reason in items]),
             "",

@@ -361,25 +361,10 @@ TWO_CORNERS = {"corner": [{"name": "tt", "process": "tt"}, {"name": "ff_hot", "p
 TT_ROW = {"name": "sndr_typ", "figure": "model.sndr_db", "min": 64.0, "unit": "dB", "corners": ["tt"]}
 
 
-def test_a_row_of_one_corner_is_judged_there_in_a_run_of_every_corner():
-    values = [value("tt", 64.8, sample=1), value("ff_hot", 62.0, sample=1), value("tt", 65.2, sample=2)]
-    row_figures = datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "missed on the schematic (stretch)",
-                                           set(), "yield")
-    assert (row_figures.least, row_figures.greatest) == ("64.8", "65.2")
-    assert row_figures.status == "met on the schematic (stretch)"
-    assert row_figures.corners == "tt, 2 samples"
-
-
-def test_a_row_of_one_corner_missed_there_stays_missed():
-    values = [value("tt", 63.9, sample=1), value("ff_hot", 62.0, sample=1)]
-    row_figures = datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "missed on the schematic", set(), "yield")
-    assert row_figures.status == "missed on the schematic"
-
-
-def test_a_status_that_cannot_be_judged_again_fails():
+def test_a_row_judged_beyond_its_corners_fails():
     values = [value("tt", 64.8, sample=1), value("ff_hot", 62.0, sample=1)]
-    with pytest.raises(ReadError, match="cannot be judged again"):
-        datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "measured", set(), "yield")
+    with pytest.raises(ReadError, match="judged at ff_hot, beyond its own corners"):
+        datasheet.characteristic(TWO_CORNERS, None, TT_ROW, values, "missed on the schematic", set(), "yield")
 
 
 def test_characteristics_come_from_the_runs_by_name(tmp_path):
@@ -559,6 +544,36 @@ def test_the_datasheet_begins_with_the_design_and_names_its_runs_once(tmp_path):
     assert "at least 230 clock cycles" in flat and "(ss_cold, the worst corner" in flat
     assert "A. Jayaraj, S. T. Chandrasekaran, A. Ganesh, I. Banerjee and A. Sanyal" in flat
     assert "- not run" not in text
+
+
+def add_power_to_the_yield_run(root, corners):
+    run = root / "build" / "yield" / "spec"
+    with open(run / "values.csv", "a") as values:
+        values.writelines(f"power,{corner} sample 1,{80 + index},uW,configured\n" for index, corner in enumerate(corners))
+    write_table(run / "table.md", root / "signoff" / "phomlesar.toml", {"sndr": "met", "power": "met"})
+
+
+def yield_section(root):
+    assert datasheet.main(arguments(root)) == 0
+    text = (root / "doc" / "datasheet.rst").read_text()
+    return " ".join(text[text.index("\nYield over mismatch\n"):text.index("\nLayout\n")].split())
+
+
+def test_a_yield_row_run_beyond_its_corners_is_left_out_and_named(tmp_path):
+    write_project(tmp_path)
+    add_power_to_the_yield_run(tmp_path, ["ff_hot", "tt"])
+    section = yield_section(tmp_path)
+    assert "Power from VDDA" not in section
+    assert "The row ``power`` of fewer corners is left out" in section
+    assert "SNDR at -1 dBFS" in section
+
+
+def test_a_yield_row_run_at_its_own_corners_is_kept(tmp_path):
+    write_project(tmp_path)
+    add_power_to_the_yield_run(tmp_path, ["tt"])
+    section = yield_section(tmp_path)
+    assert "Power from VDDA" in section
+    assert "left out" not in section
 
 
 def test_pins_take_their_ranges_from_the_corners_and_the_reset_record(tmp_path):
