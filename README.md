@@ -72,7 +72,9 @@ every row with its minimum, typical and maximum. The headline rows are:
 
 Run D is the `signoff run` of both configurations from this tree on 2026-12-25, with the
 comparator and `vcm_bias` extracted from their layouts and the other leaves as schematics; run Y
-is `make yield MC=40` on the same day (Yield over mismatch). The transistor runs are noiseless,
+is `make yield MC=40` on the same day (Yield over mismatch). Run E, the `signoff run` of both
+configurations that `.ci/run` made on a clean clone of the same tree later that day, gave the
+same figures, and the datasheet is generated from it. The transistor runs are noiseless,
 because ngspice devices are silent in transient, so noise is judged by the model, which takes
 each corner's CDAC steps and comparator offset, memory and noise from block simulations at that
 corner and sample.
