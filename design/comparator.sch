@@ -125,7 +125,7 @@ C {lab_pin.sym} 1820 -170 0 1 {name=l53 lab=lp}
 C {lab_pin.sym} 1820 -200 0 1 {name=l54 lab=VDDA}
 T {lvt latch pmos and nmos, wide for a low vgs at the balance point:} 1440 -320 0 0 0.2 0.2 {}
 T {the input pair keeps 50 mV over vdsat at 1.62 V and -40 C} 1440 -300 0 0 0.2 0.2 {}
-T {pmos 2/0.35 and nmos 2/0.2 for a latch offset under 10 mV} 1440 -280 0 0 0.2 0.2 {}
+T {pmos 2/0.35 and nmos 2/0.2, with area for the latch's share of the offset} 1440 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1820 300 0 1 {name=l82 lab=VSSA}
 T {input pair matches the vcm replica (0.6/0.6), so it runs} 1440 360 0 0 0.2 0.2 {}
 T {at the replica's current density at every corner. the long} 1440 380 0 0 0.2 0.2 {}
 T {channel keeps dip and din small, so sigma stays near 1 mV,} 1440 400 0 0 0.2 0.2 {}
-T {and the area holds the pair's offset near 7 mV} 1440 420 0 0 0.2 0.2 {}
+T {and its area sets the pair's share of the offset} 1440 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MT L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

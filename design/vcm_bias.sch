@@ -29,7 +29,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 320 0 0 {name=RB5 L=16.34 model=res_high
 C {lab_pin.sym} 0 290 0 1 {name=l1_5 lab=segment4}
 C {lab_pin.sym} 0 350 0 1 {name=l2_5 lab=VCM}
 C {lab_pin.sym} -20 320 0 0 {name=l3_5 lab=VSSA}
-T {about 7 uA from vref: the pair's overdrive keeps sigma at or above 0.8 mV at ss, -40 C} 40 -60 0 0 0.2 0.2 {}
+T {about 7 uA from vref: sets the pair's overdrive, and with it sigma at ss, -40 C} 40 -60 0 0 0.2 0.2 {}
 T {84 um in five segments, each shortened for the extra heads} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MREP L=0.6 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

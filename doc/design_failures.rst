@@ -235,6 +235,11 @@ which lifts VCM by 30 to 40 mV and the pair's overdrive with it. With both cells
 sigma is then 0.86 (tt), 0.88 (ss_cold), 0.98 (ss_hot), 0.83 (ff_cold) and 1.00 mV (ff_hot), a
 spread of 1.2:1, for about 4 uW more from VREF, and VCM lies between 0.74 and 0.87 V.
 
+The core resized for mismatch brings ss_cold back to 0.74 mV (Comparator noise spread over
+mismatch). The 0.8 mV line was set for 0.33 to 0.41 mV of noise below 1 MHz, and the resized
+core's larger input pair leaves 0.25 to 0.30 mV there over the corners. Over 40 mismatch samples
+at ss_cold the estimator gains at least 7.34 dB (``make yield MC=40``).
+
 Power-up bench still settling at the end of its run
 ----------------------------------------------------
 
@@ -354,6 +359,38 @@ ff_hot, within 0.013 mV of the schematic estimates, and the decision at 1.4 mV t
 ss_cold (``signoff sim signoff/phomlesar.toml comp_noise comp_delay`` at each corner). The
 estimator table was built again for sigma_nom = 0.97 mV.
 
+The larger pair costs sigma most at ff_cold, so the split of the variance was read there from
+ngspice's per-device noise summary of the ``comp_noise`` deck, each device's density referred to
+the input and weighted by the deck's own integration window. The former core was extracted from
+its last layout for this reading, and the redrawn core's deck is that of the clean-clone
+``.ci/run`` of 2026-12-25. Both were run once outside CI, and the summary is not kept as a bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, ff_cold
+     - former core, mV²
+     - redrawn core, mV²
+   * - input pair, flicker
+     - 0.400
+     - 0.141
+   * - input pair, thermal
+     - 0.199
+     - 0.355
+   * - latch pmos, thermal
+     - 0.047
+     - 0.129
+   * - latch nmos, thermal
+     - 0.031
+     - 0.034
+   * - total (sigma)
+     - 0.682 (0.826 mV)
+     - 0.663 (0.814 mV)
+
+The pair's flicker noise falls by 0.259 mV², and the thermal noise of the pair (+0.157 mV²) and
+of the latch pmos (+0.083 mV²) takes its place. The integration window is 1.02 ns on the
+redrawn core against 0.76 ns on the former one.
+
 Model agreement at a tie
 ------------------------
 
@@ -393,12 +430,13 @@ Top plates slow to reach VCM after the replica was resized
 With the replica at the input pair's 0.6/0.6 um, VCM at ss_cold came out 0.901 V, and the
 ``powerup`` bench at ss_cold stopped without a figure: the top plates still moved by 3 mV over
 the last 4 us of its 16 us. A 24 us run gave 341 reset cycles against the limit of 320 (230 with
-the former replica). VCM itself settles in about 1 us. The top plates follow it through the
-keepers (nfet_01v8_lvt, 0.5/1 um), whose gate sits at VDDA, so at 1.62 V and -40 C they have only
-about 0.15 V of overdrive and a time constant of about 3.5 us on 15.4 pF, which a few millivolts
-of VCM move a long way. The keepers are now 1 um wide, with 86 pA of off leakage at ff, 125 C
-and 0.9 V, and ss_cold needs 233 cycles (``signoff sim signoff/phomlesar.toml powerup --corner
-ss_cold,ss_hot``, with ss_hot at 181).
+the former replica). On the 32 us run below VCM comes within 50 mV of its final value about 1 us
+after the supply ramp ends, and within 5 mV 4.4 us after it. The top plates follow it through
+the keepers (nfet_01v8_lvt, 0.5/1 um), whose gate sits at VDDA, so at 1.62 V and -40 C they have
+only about 0.15 V of overdrive and a time constant of about 3.5 us on 15.4 pF, which a few
+millivolts of VCM move a long way. The keepers are now 1 um wide, with 86 pA of off leakage at
+ff, 125 C and 0.9 V, and ss_cold needs 233 cycles (``signoff sim signoff/phomlesar.toml powerup
+--corner ss_cold,ss_hot``, with ss_hot at 181).
 
 The tail of that settling is slow enough that 16 us was too short a run. At the crossing of slow
 and cold with low resistors VCM is 0.931 V, and the top plates still moved by 1.15 mV over the
@@ -406,7 +444,10 @@ last 4 us, so ``make crossings`` stopped there without a figure. At ss_cold the 
 was still creeping, which understated the reset length by 5 cycles. The bench now runs for
 32 us. Runs of 32 and 40 us give the same figures, 238 cycles at ss_cold and 241 at the
 crossing (``signoff sim benches/crossings.toml powerup --corner ss_cold_lowrc,ss_cold --at
-tstop=32e-6`` and the same at 40e-6), and 181 at ss_hot.
+tstop=32e-6`` and the same at 40e-6), and 181 at ss_hot. In the waveform of the 32 us run at
+ss_cold (the deck of the clean-clone ``.ci/run`` of 2026-12-25, run again with signoff's start-up
+file) VCM and both top plates rise without overshoot. The top plates come within 5 mV of their
+final value 7.4 us after the ramp, 3 us behind VCM, and within 1 mV at 11.8 us.
 
 Drift transient at a coarser time step
 --------------------------------------

@@ -206,7 +206,10 @@ rows give the figures of two runs:
      - ``comp_noise`` at every corner, and the model rows. Run C: 0.83 mV at least without
        mismatch. Mismatch moves the integration window, and one sample at ss_cold has 0.76 mV
        with the low part at 0.36 mV, where the estimator still gains 6.9 dB. The least gain of the
-       20 samples is 6.0 dB.
+       20 samples is 6.0 dB. Run D, redrawn core: 0.74 mV at ss_cold, under the 0.8 mV of this
+       fix, which assumed about 0.4 mV below 1 MHz. The larger pair leaves 0.25 to 0.30 mV
+       there, and in run Y the least gain of the 40 ss_cold samples is 7.34 dB, with sigma down
+       to 0.711 mV.
    * - R4-1
      - The main figure does not hold over mismatch. In the review run at ss_cold 7 of 40 samples
        are under 60 dB (53.05 to 65.94 dB) and 6 under 5 dB of estimator gain, with the
@@ -286,6 +289,10 @@ rows give the figures of two runs:
        (row comparator_decision), the model rows and ``make yield``. Run D, extracted: sigma
        0.97 (tt), 0.74 (ss_cold), 1.21 (ss_hot), 0.81 (ff_cold) and 1.29 mV (ff_hot), and a
        decision at 1.4 mV in 5.98 ns at ss_cold. The table is built for sigma_nom = 0.97 mV.
+       At ff_cold the pair's flicker variance falls by 0.259 mV², and the thermal noise of the
+       pair (+0.157 mV²) and of the latch pmos (+0.083 mV²) replaces it, so sigma reads 0.81
+       against 0.83 mV on the former core (per-device noise summary, outside CI, in Design
+       failures).
    * - R4-7
      - A repeats bench with injected noise measures only its own source, since the histogram
        of k is binomial for any comparator whose threshold holds still, and a 0.1 LSB row on
@@ -335,3 +342,12 @@ offset is now found by a coarse search and a fine one around its result, and the
 that made run D took 25 min 37 s of wall time on 8 cores, counting the Python environment, the
 netlists and the layouts: 1192 s for the rows of ``signoff/phomlesar.toml`` and 317 s for its
 three faults.
+The clean-clone ``.ci/run`` of the redrawn core on 2026-12-25 (run E, with the same figures as
+run D) took 24 min 13 s of wall time on 8 cores. It ended with SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose
+one open row is comparator_node_stress.
+
+The plan to draw the CDAC, the drivers and the bootstrapped switch was reviewed as well (R5-1 to
+R5-5): the CDAC's planted faults on a listed layout, one row on each new leaf, the routes between
+leaves, the boosted-gate wiring and a differential top-plate gain. None of these leaves is drawn
+yet, so no bench or row covers these findings. Each leaf and the configuration that will sign
+them off stand as open items in the pending list, and the fixes apply when they are drawn.
