@@ -12,8 +12,8 @@ CONFIG := signoff/phomlesar.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC ?= 40
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/comparator.mag
-LAYOUTS := $(LAYOUT) build/layout/vcm_bias.mag
+DRAWN := comparator vcm_bias cdac drivers bootswitch
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 
 .PHONY: all typ corners layout crossings steady model yield sine_power logic cases flow datasheet test netlist venv clean
 
@@ -66,11 +66,12 @@ build/layout/%.mag: layout/%.tcl layout/drawing.tcl
 layout: netlist $(LAYOUTS)
 	status=0; \
 	signoff run signoff/comparator.toml || status=1; \
+	signoff run signoff/dac.toml || status=1; \
 	signoff sim $(CONFIG) comp_noise comp_delay --corner tt --out build/layout/sim || status=1; \
 	exit $$status
 
-doc/comparator_layout.png: layout/comparator_png.py $(LAYOUT)
-	klayout -zz -r $< -rd gds=build/layout/comparator.gds -rd png=$@
+doc/%_layout.png: layout/layout_png.py build/layout/%.mag
+	klayout -zz -r $< -rd gds=build/layout/$*.gds -rd png=$@
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_lowrc,ff_hot_highrc

@@ -1,4 +1,5 @@
-phomlesar bootswitch: one frame from reset at plus or minus full scale, tracking error and oxide stress
+phomlesar bootswitch: one frame from reset at plus or minus full scale, tracking error, oxide stress and MSB trial settling
+.include ../spice/routes.spice
 .param tclk=31.25n
 .param tframe={5*tclk}
 
@@ -21,7 +22,8 @@ rinn vinn_src vinn 50
 
 * controller outputs: four reset cycles with the drivers at mid-scale, one cycle with the
 * drivers off, TPS low for its first half and the bottom-plate twins shorted in its second
-* half, then the frame from tframe
+* half, then the frame from tframe. the comparator stays off, so that no kickback reaches the
+* settling top plates
 vsample sample_src 0 pwl(0 0 {tframe} 0 {tframe + 1n} {vdd} {tframe + 2.5*tclk} {vdd} {tframe + 2.5*tclk + 1n} 0)
 rsample sample_src sample 50
 vtps tps_src 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk + 1n} 0 {4.5*tclk} 0 {4.5*tclk + 1n} {vdd}
@@ -31,8 +33,7 @@ vbps bps_src 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk + 1n} {vdd} {tframe} {vdd} {tframe
 rbps bps_src bps 50
 vdrven drven_src 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk + 1n} 0 {tframe + 3*tclk} 0 {tframe + 3*tclk + 1n} {vdd})
 rdrven drven_src drv_en 50
-vcmpen cmpen_src 0 pwl(0 0 {tframe + 3*tclk} 0 {tframe + 3*tclk + 1n} {vdd})
-rcmpen cmpen_src cmp_en 50
+rcmpen cmp_en 0 50
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_src clk 50
 
@@ -55,6 +56,10 @@ xdrive dlow dhigh dlow dlow dlow dlow dlow dlow dlow dlow dlow
 + bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + vref vdda 0 drivers
+xtop topp topn 0 top_routes
+xplates bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
++ bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 0 plate_routes
+xcoupling topp topn xswitchp.g xswitchn.g xdrive.gpp9 xdrive.gnp9 xdrive.gpn9 xdrive.gnn9 top_coupling
 
 .control
 set num_threads=1
@@ -103,7 +108,18 @@ let thin_oxide_v = max(thin_oxide_v, max(stress_topp, stress_topn))
 meas tran tg_boost_v min v(xdac.tg) from=$&tboosted to=$&tsample
 meas tran vcm_at_sample find v(vcm) at=$&tsample
 
+* MSB trial: the differential top plate 13 ns after the drivers turn on, against its value just
+* before the next edge
+let tmsb = tframe_c + 3*tclk_c
+let tsettle = tmsb + 13n
+let tfinal = tmsb + tclk_c - 0.2n
+let top_diff = v(topp) - v(topn)
+meas tran top_settle find top_diff at=$&tsettle
+meas tran top_final find top_diff at=$&tfinal
+let msb_settle_lsb = abs(top_settle - top_final)/lsb
+
 print track_err_lsb
+print msb_settle_lsb
 print thin_oxide_v
 print vgs_boot_v
 .endc

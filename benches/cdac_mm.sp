@@ -1,4 +1,5 @@
 phomlesar cdac_mm: top-plate steps of every bottom-plate group with the top plates open
+.include ../spice/routes.spice
 
 vdda vdda_src 0 {vdd}
 rdda vdda_src VDDA 1
@@ -16,6 +17,7 @@ xdac TOPP TOPN
 + bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + TPS VCM VDDA 0 cdac
+xtop TOPP TOPN 0 top_routes
 xcomp TOPN TOPP CLK EN OUT VDDA 0 comparator
 xbias VCM VREF VDDA 0 vcm_bias
 cout OUT 0 10f

@@ -1,4 +1,5 @@
 phomlesar powerup: reset cycles after a supply ramp until VCM and the top plates have settled
+.include ../spice/routes.spice
 .param tclk=31.25n
 .param tramp=1u
 .param tstop=32u
@@ -39,6 +40,9 @@ xdrive dlow dhigh dlow dlow dlow dlow dlow dlow dlow dlow dlow
 + bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + vref vdda 0 drivers
+xtop topp topn 0 top_routes
+xplates bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
++ bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 0 plate_routes
 
 * comparator input gates, all that the comparator adds to the top plates
 cinp topn 0 3.5f

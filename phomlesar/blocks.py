@@ -21,12 +21,23 @@ set ngbehavior=hsa
 """
 
 
-def deck_body(bench):
-    text = codes.read_text(BENCHES / f"{bench}.sp")
+def deck_body(bench, folder=BENCHES):
+    """A bench deck without its title line, with its own includes made absolute, since the model
+    runs it from another folder."""
+    text = codes.read_text(folder / f"{bench}.sp")
     title, _, body = text.partition("\n")
     if not title.strip() or ".end" not in body:
         raise ReadError(f"benches/{bench}.sp has no title line or no .end")
-    return body
+    lines = []
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = (folder / words[1]).resolve()
+            if not included.is_file():
+                raise ReadError(f"benches/{bench}.sp includes {words[1]}, which is missing")
+            line = f".include {included}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def run_header(run_deck):

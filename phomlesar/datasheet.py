@@ -15,12 +15,14 @@ from pathlib import Path
 from phomlesar import codes, estimator
 from phomlesar.codes import ReadError
 
-CONFIGS = ("phomlesar", "comparator")
+CONFIGS = ("phomlesar", "comparator", "dac")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
-LAYOUT_KEYS = ("comparator.area_um2", "comparator.wiring_fF", "vcm_bias.area_um2")
+# drawn cells by the configuration that signs them off, each with its area and wiring
+DRAWN = {"comparator": ("comparator", "vcm_bias"), "dac": ("cdac", "drivers", "bootswitch")}
+LAYOUT_PICTURES = ("comparator", "cdac", "drivers", "bootswitch")
 CHARACTERISTICS_HEADER = ["characteristic", "min", "typ", "max", "unit", "limit", "corners", "netlist",
                           "status"]
 PINS_HEADER = ["pin", "direction", "type", "description", "min", "typ", "max", "unit"]
@@ -675,6 +677,19 @@ def left_out_text(names):
             "each corner.")
 
 
+def layout_figures(signoff_folder):
+    """{cell: (area in um2, wiring in fF)} from the reports of the configurations that draw them."""
+    result = {}
+    for config, cells in DRAWN.items():
+        figures = read_report(Path(signoff_folder) / config / "report.json").get("figures", {})
+        for cell in cells:
+            numbers = [figures.get(f"{cell}.{name}") for name in ("area_um2", "wiring_fF")]
+            if not all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers):
+                raise ReadError(f"the {config} report has no area or wiring figure of {cell}")
+            result[cell] = tuple(numbers)
+    return result
+
+
 def check_files(folder, names):
     for name in names:
         if not (Path(folder) / name).is_file():
@@ -688,11 +703,7 @@ def write(args):
     root = Path(args.config).parent
     limits = conditions(config)
 
-    comparator = read_report(Path(args.signoff) / "comparator" / "report.json")
-    layout = comparator.get("figures", {})
-    for key in LAYOUT_KEYS:
-        if not isinstance(layout.get(key), (int, float)) or isinstance(layout.get(key), bool):
-            raise ReadError(f"the comparator's report has no figure {key}")
+    layout = layout_figures(args.signoff)
 
     power_log = args.power_log or Path(args.signoff) / "phomlesar" / "spec" / "power" / TYPICAL / "run.log"
     power = codes.read_figures(codes.read_text(args.sine_power), ["p_uw", "p_vdda_uw", "p_vref_uw"])
@@ -706,7 +717,8 @@ def write(args):
     model_named = model_run(model_table, model_table_path)
     corners = [corner["name"] for corner in config.get("corner", [])]
     check_files(args.doc, [f"model_spectrum_{corner}.png" for corner in corners]
-                + ["model_corners.png", "comparator_layout.png", "yield.rst", "yield_sndr_sigma.png"])
+                + [f"{cell}_layout.png" for cell in LAYOUT_PICTURES]
+                + ["model_corners.png", "yield.rst", "yield_sndr_sigma.png"])
 
     mismatch, left_out = [], []
     for folder in args.yield_runs:
@@ -769,6 +781,9 @@ def write(args):
         *heading("Drawn comparator", "^"),
         characteristics_table(runs["comparator"][1]),
         "",
+        *heading("Drawn CDAC, drivers and bootstrapped switch", "^"),
+        characteristics_table(runs["dac"][1]),
+        "",
         *heading("Power and reference", "^"),
         paragraph(f"Averaged over a -1 dBFS sine, the converter draws {power['p_uw']:.1f} uW "
                   f"({power['p_vdda_uw']:.1f} uW from VDDA and {power['p_vref_uw']:.1f} uW from VREF, typical "
@@ -802,13 +817,13 @@ def write(args):
         ".. image:: yield_sndr_sigma.png",
         "",
         *heading("Layout", "^"),
-        paragraph(f"The comparator core and its clock buffers are drawn in {layout['comparator.area_um2']:.1f} um2 "
-                  f"with {layout['comparator.wiring_fF']:.1f} fF of wiring, and ``vcm_bias`` in "
-                  f"{layout['vcm_bias.area_um2']:.0f} um2. Both are extracted for every converter bench, and the "
-                  "other leaves are schematics with junction areas and estimated wire loads."),
+        paragraph("Every leaf is drawn and extracted with its wiring capacitance for every bench. The routes "
+                  "between the leaves are estimates until the macro that places them is drawn."),
         "",
-        ".. image:: comparator_layout.png",
+        rst_table(["cell", "area (um2)", "wiring (fF)"],
+                  [[f"``{cell}``", f"{area:.0f}", f"{wiring:.1f}"] for cell, (area, wiring) in layout.items()]),
         "",
+        *[line for cell in LAYOUT_PICTURES for line in (f".. image:: {cell}_layout.png", "")],
         *heading("Changes from the published design", "-"),
         CHANGES,
         *heading("Open items", "-"),

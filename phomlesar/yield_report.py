@@ -44,14 +44,15 @@ class Summary:
     worst: Run
 
 
-def read_limits(config):
-    rows = spec_rows([config])
+def read_limits(config, gain_config):
+    """The model's rows from the converter's configuration, the top-plate gain from the drawn leaves'."""
+    rows = spec_rows([config, gain_config])
     try:
         return Limits(float(rows["sndr"]["min"]), float(rows["estimator_gain"]["min"]),
                       float(rows["comparator_noise"]["min"]), float(rows["comparator_noise"]["max"]),
                       float(rows["top_plate_gain"]["min"]))
     except (KeyError, TypeError, ValueError) as error:
-        raise ReadError(f"{config}: a row or limit is missing or not a number ({error})") from None
+        raise ReadError(f"{config}, {gain_config}: a row or limit is missing or not a number ({error})") from None
 
 
 def check_measured(run_folder, config, names):
@@ -304,6 +305,7 @@ def main(argv=None):
     parser.add_argument("offset_run", help="the --out folder of signoff sim of the comp_offset bench")
     parser.add_argument("--samples", type=int, required=True, help="mismatch samples asked of both runs")
     parser.add_argument("--config", default="signoff/phomlesar.toml")
+    parser.add_argument("--gain-config", default="signoff/dac.toml", help="the configuration of the top-plate gain row")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -313,7 +315,7 @@ def main(argv=None):
     try:
         if args.samples < 1:
             raise ReadError(f"{args.samples} samples asked")
-        limits = read_limits(args.config)
+        limits = read_limits(args.config, args.gain_config)
         check_measured(args.model_run, args.config, MODEL_ROWS)
         check_measured(args.offset_run, args.config, OFFSET_ROWS)
         runs = read_model(model_folder, args.samples)

@@ -299,3 +299,20 @@ def test_a_model_run_without_its_memory_fails(tmp_path, field):
     write_model_runs(tmp_path, ideal_blocks(), leave_out=field)
     with pytest.raises(ReadError):
         model_report.read_runs(tmp_path)
+
+
+def test_a_deck_include_is_made_absolute(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "routes.spice").write_text("* routes\n")
+    (tmp_path / "benches" / "top.sp").write_text("top\n.include ../spice/routes.spice\nr1 a 0 1\n.end\n")
+    body = blocks.deck_body("top", tmp_path / "benches")
+    assert f".include {(tmp_path / 'spice' / 'routes.spice').resolve()}" in body.split("\n")
+    assert "r1 a 0 1" in body
+
+
+@pytest.mark.parametrize("deck", ["top\n.include ../spice/none.spice\n.end\n", "\nr1 a 0 1\n.end\n", "top\nr1 a 0 1\n"])
+def test_a_deck_with_a_missing_include_title_or_end_fails(tmp_path, deck):
+    (tmp_path / "top.sp").write_text(deck)
+    with pytest.raises(ReadError):
+        blocks.deck_body("top", tmp_path)

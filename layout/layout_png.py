@@ -1,5 +1,5 @@
-# plot of the drawn comparator for the documentation; run as
-#   klayout -zz -r layout/comparator_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
+# plot of a drawn cell for the documentation; run as
+#   klayout -zz -r layout/layout_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
 
 import os
 
@@ -24,6 +24,9 @@ while not item.at_end():
     view.set_layer_properties(item, props)
     item.next()
 
+# the longer side is 760 pixels
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 640, 760)
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 760 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
