@@ -89,6 +89,7 @@ let gate_n = v(xswitchn.g) - v(vinn)
 meas tran gate_p_min min gate_p from=$&tsettled to=$&tsample
 meas tran gate_n_min min gate_n from=$&tsettled to=$&tsample
 let vgs_boot_v = min(gate_p_min, gate_n_min)
+let vgs_boot_ratio = vgs_boot_v/vdd_c
 
 * no thin-oxide device is left in the bootswitch or the top-plate drive; the thin-oxide
 * devices that meet the sampling nets are the drivers' output stages (drain-source to VREF
@@ -122,5 +123,6 @@ print track_err_lsb
 print msb_settle_lsb
 print thin_oxide_v
 print vgs_boot_v
+print vgs_boot_ratio
 .endc
 .end

@@ -6,6 +6,7 @@ S {}
 E {}
 T {every device is thick oxide: the core sees VIN + VDDA, and at 1.98 V the edge overshoot of a thin-oxide buffer would exceed its own limit} -200 -1060 0 0 0.3 0.3 {}
 T {buffers: SB two stages and SN three, so P is released before G is pulled down at the end of tracking} -200 -900 0 0 0.2 0.2 {}
+T {MI2P in two fingers of 6 um, so the buffers stand no taller than M8 in the row} 560 -580 0 0 0.2 0.2 {}
 T {C = 4 pF, twelve times the G node with all segments, so the boosted Vgs stays above 0.85 VDDA at ff, 125 C} 860 -360 0 0 0.2 0.2 {}
 T {M4 weak, M7 four times wider: M7 must pull P down against M4 when tracking starts} 240 -360 0 0 0.2 0.2 {}
 T {M8 charges the 330 fF G node in about 1 ns} 560 -120 0 0 0.2 0.2 {}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 320 -690 0 1 {name=l13 lab=SB}
 C {lab_pin.sym} 280 -660 0 0 {name=l14 lab=SX}
 C {lab_pin.sym} 320 -630 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 320 -660 0 1 {name=l16 lab=VSSA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -760 0 0 {name=MI2P L=0.5 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -760 0 0 {name=MI2P L=0.5 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -136,10 +137,6 @@ C {lab_pin.sym} 920 170 0 1 {name=l51 lab=CB}
 C {lab_pin.sym} 880 200 0 0 {name=l52 lab=G}
 C {lab_pin.sym} 920 230 0 1 {name=l53 lab=VIN}
 C {lab_pin.sym} 920 200 0 1 {name=l54 lab=VSSA}
-C {capa.sym} 1200 200 0 0 {name=CWG value=20f}
-C {lab_pin.sym} 1200 170 0 1 {name=l55 lab=G}
-C {lab_pin.sym} 1200 230 0 1 {name=l56 lab=VSSA}
-T {gate line along the eleven segments} 1160 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MS9 L=0.5 W=96 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
