@@ -457,3 +457,44 @@ the threshold that the 20 ps trials found. At a 50 ps step the comparator's thre
 few microvolts, and at tt sample 2 of ``make model`` the first repeat no longer turned the
 decision from 0 to 1, so the deck stopped. The drift transient keeps the 20 ps step of the
 search. Only the small-overdrive decision, 0.1 mV past the threshold, runs at 50 ps.
+
+Thick-oxide markers of the sampling segments
+--------------------------------------------
+
+With the eleven sampling segments 0.6 um apart, the kit's KLayout deck found four hvi.2a errors
+(thick-oxide marker spacing under 0.7 um). Magic grows each device's marker by 0.185 um and
+bridges the gaps in the parent cell, except at the lower corners of the 0.42 um segments beside
+taller ones, where slivers of 0.025 um stayed. The segments now stand 0.34 um apart, so that
+their markers overlap. In the same cell Magic's nwell.8 (2 um between thick-oxide wells) fired
+because the well of the bootstrap plate's devices stood 1.89 um from the VDDA well of the
+buffers, which now stands 2.29 um away.
+
+Boosted gate wiring after extraction
+------------------------------------
+
+The drawn ``bootswitch`` gives G 30.6 fF against the 20 fF that the schematic estimated, but
+about 17 fF of it is the coupling of the gate fingers to the source and drain strips inside the
+segments, which scales with their width and which the estimate left out. At ff_hot the boosted drive reads 0.8727 VDDA on the
+extracted cell against 0.8734 on the former schematic, and 0.8689 against 0.8710 at the fast,
+hot, low-supply crossing (``signoff sim`` of ``bootswitch`` at vdiff = 1.3, on 2026-12-25). Magic
+also adds the area capacitance of metal4 over metal3 under every MIM plate, about 4.2 % of the
+plate, in parallel with the kit's own MIM model, which already holds the plate capacitance. On
+the 4 pF bootstrap plate that is 169 fF, and without it the drive at ff_hot is 0.8673 VDDA, still
+above 0.85. The same excess sits on every CDAC unit and scales every weight alike, so it cancels
+in the ratios and raises the top-plate gain by a fraction of a percent.
+
+Top plate lifted at the MSB trial
+---------------------------------
+
+On the first extracted ``drivers`` the top plate TOPN peaked at 1.76 V at tt and 1.894 V at
+ss_cold when the drivers turned on with the MSB trial, against 1.625 V on the schematic and the
+1.98 V of thin_oxide_stress. ENB came from ENI through one more inverter, so every output pmos
+turned on before any output nmos. Plates that were to fall floated for that gap and were lifted by
+their rising twins, and the top plate with them. The extracted ENI and ENB lines (47 fF each and
+16 fF between them, switching in opposite directions) stretched the gap from 0.115 to 0.176 ns.
+ENB is now taken from EN itself, and the first stage that makes ENX is four times wider, so ENI
+and ENB switch within 20 ps of each other. The top plates now peak at their settled value (1.51 V
+at tt), and thin_oxide_v reads 1.572 V at tt, 1.558 V at ss_cold and 1.526 V at ff_hot
+(``signoff sim`` of ``bootswitch`` at vdiff = 1.3 on the extracted cell, 2026-12-25). An
+intermediate version with ENB clearly first pulled TOPP down to -0.47 V, and the present one
+leaves -0.16 V against -0.13 V on the schematic.

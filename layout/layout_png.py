@@ -6,7 +6,8 @@ import os
 import pya
 
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-shown = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3"}
+shown = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "capm", "via3",
+         "met4"}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -21,18 +21,19 @@ wider range of corners (datasheet, Changes from the published design).
 
 | block | schematic | layout | benches | rows |
 |---|---|---|---|---|
-| `bootswitch` | [design/bootswitch.sch](design/bootswitch.sch) | schematic only | `bootswitch` | thin_oxide_stress, tracking_error |
-| `cdac` | [design/cdac.sch](design/cdac.sch), typed out by `design/cdac_array.py` | schematic only | `topplate`, `cdac_mm` | topplate_switch, top_plate_gain, cdac_offset |
+| `bootswitch` | [design/bootswitch.sch](design/bootswitch.sch) | [layout/bootswitch.tcl](layout/bootswitch.tcl) | `bootswitch` | tracking_error, boosted_gate_drive, thin_oxide_stress |
+| `cdac` | [design/cdac.sch](design/cdac.sch), typed out by `design/cdac_array.py` | [layout/cdac.tcl](layout/cdac.tcl) | `topplate`, `cdac_mm` | topplate_switch, top_plate_gain, cdac_offset |
 | `comparator` | [design/comparator.sch](design/comparator.sch) | [layout/comparator.tcl](layout/comparator.tcl) | `comp_noise`, `comp_delay`, `comp_offset`, `comp_memory` | comparator_noise, comparator_decision, comparator_node_stress, comparator_offset, comparator_offset_40, comparator_offset_nominal, comparator_hysteresis, held_residue_drift, decision_small_overdrive |
 | `vcm_bias` | [design/vcm_bias.sch](design/vcm_bias.sch) | [layout/vcm_bias.tcl](layout/vcm_bias.tcl) | `vcm`, `powerup` and the comparator benches | vcm_spread, reset_length |
-| `drivers` | [design/drivers.sch](design/drivers.sch), typed out by `design/drivers_slices.py` | schematic only | `powerup`, `power` | reset_length, power |
-| `phomlesar`, `phomlesar_cosim` | [spice/phomlesar.spice](spice/phomlesar.spice), [spice/phomlesar_cosim.spice](spice/phomlesar_cosim.spice) | the leaves' | `convert`, `psrr`, `power` | conversion, conversion_typ, model_agreement, held_common_mode, supply_rejection, power |
+| `drivers` | [design/drivers.sch](design/drivers.sch), typed out by `design/drivers_slices.py` | [layout/drivers.tcl](layout/drivers.tcl) | `bootswitch`, `powerup`, `power` | msb_settling, reset_length, power |
+| `phomlesar`, `phomlesar_cosim` | [spice/phomlesar.spice](spice/phomlesar.spice), [spice/phomlesar_cosim.spice](spice/phomlesar_cosim.spice), routes between the leaves in [spice/routes.spice](spice/routes.spice) | the leaves' | `convert`, `psrr`, `power` | conversion, conversion_typ, model_agreement, held_common_mode, supply_rejection, power |
 | `sar_ctrl` | [rtl/sar_ctrl.sv](rtl/sar_ctrl.sv) | [flow/](flow/) (stock OpenROAD flow) | `logic`, `flow` | logic_bench, logic_reset, flow_route, flow_setup, flow_hold |
 | model | [phomlesar/model.py](phomlesar/model.py) | none | `model` | sndr, estimator_gain, sndr_typ |
 
-Decks are `benches/NAME.sp`. `signoff/phomlesar.toml` names every bench and row above, and
+Decks are `benches/NAME.sp`. `signoff/phomlesar.toml` names the converter's benches and rows,
 `signoff/comparator.toml` holds the drawn comparator and `vcm_bias` to DRC, LVS and
-comparator_decision on their extracted netlists.
+comparator_decision on their extracted netlists, and `signoff/dac.toml` does the same for the
+drawn CDAC, drivers and bootstrapped switch with the rows of their own benches.
 
 ## Set-up
 
@@ -89,9 +90,11 @@ datasheet gives (row reset_length), and the first conversion after it is valid. 
 benches start from their DC operating point, which is the settled reset state, and then hold
 reset for four cycles.
 
-The comparator core with its clock buffers and `vcm_bias` are drawn by the Magic Tcl scripts in
-`layout/` (`make layout`). Every converter bench simulates their extracted netlists, and the
-other leaves are schematics with junction areas and estimated wire loads.
+Every leaf is drawn by a Magic Tcl script in `layout/` (`make layout`), and every bench
+simulates the extracted netlists, with capacitance only. The leaves stay separate cells until a
+macro places them, so the routes between them (the top plates to the comparator, the bottom-plate
+straps to the drivers and the sampling segments, and the top plates' coupling to the boosted
+gates and the MSB drivers' gates) are estimates in `spice/routes.spice`.
 
 Open items, each with its reason, are listed in `signoff/pending`. The design review with its
 latest results, every design failure with its cause and fix, and the runs made outside CI
@@ -100,7 +103,7 @@ mismatch) are kept under `doc/`.
 
 | target | what it runs |
 |---|---|
-| `make layout` | both layout scripts, `signoff run signoff/comparator.toml`, and the comparator's noise and delay benches on the extracted netlists at tt |
+| `make layout` | every layout script, `signoff run` of `signoff/comparator.toml` and `signoff/dac.toml`, and the comparator's noise and delay benches on the extracted netlists at tt |
 | `make corners MC=40` | the eight DC levels at every corner, and 40 mismatch samples of the comparator offset and the CDAC weights at tt |
 | `make yield MC=40` | the model at every corner and the comparator offset at tt over 40 mismatch samples, with every miss listed |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
