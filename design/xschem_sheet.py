@@ -37,11 +37,5 @@ class Sheet:
         if note:
             self.note(x + 60, y - 10, note)
 
-    def capacitor(self, name, x, y, top, bottom, value):
-        """An ideal capacitor for a wire load."""
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}")
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-
     def text(self):
         return "\n".join(self.lines)
