@@ -498,3 +498,45 @@ at tt), and thin_oxide_v reads 1.572 V at tt, 1.558 V at ss_cold and 1.526 V at 
 (``signoff sim`` of ``bootswitch`` at vdiff = 1.3 on the extracted cell, 2026-12-25). An
 intermediate version with ENB clearly first pulled TOPP down to -0.47 V, and the present one
 leaves -0.16 V against -0.13 V on the schematic.
+
+CDAC units with no room for their vias
+--------------------------------------
+
+Magic keeps the metal3 of other plates 1.34 um from a capm edge, so at a uniform 4.1 um pitch a
+2.6 um unit has no room beside it for the via2 that takes its bottom plate down to its bit's
+strap, and no via2 may sit under capm. The rows now come in pairs, 1.5 um apart with 1.9 um
+between pairs, and each plate reaches into the wide gap for its own via2. The row pitch
+alternates between 4.1 and 4.5 um.
+
+CDAC top-plate parasitic and uneven bit weights
+-----------------------------------------------
+
+The first drawn array joined the top plates with metal4 lines along the rows, which gave each
+top plate 111 fF to VSSA from their fringe over the gaps. The next cut crossed the lines over
+the bottom-plate straps, which coupled each crossing into whatever strap lay below: bit 5 came
+out 0.07 unit low, bit 9 0.06 unit low, and the DNL about 0.13 LSB. A top-plate line placed
+along the middle row gap coupled only to the two middle rows, and put bit 0 and the dummy 1.4 %
+high. Each column now has its own metal4 line with small top contacts, every unit has its own
+metal2 and metal1 under its half of each gap, the straps run beside the column's middle, bits 1
+and 0 and the dummy run on metal1 under a grounded cover, and the common top-plate line runs
+along the array's top gap. Each top plate has 60.8 fF to VSSA, the coupling of a top plate to
+its own bottom plates is equal within 0.006 fF a unit (bit 3 within 0.010 fF and bit 2 within
+0.032 fF), and these couplings scale with their bits, so they count as DAC capacitance.
+
+Offset from the shorting switch's drains
+----------------------------------------
+
+The shorting switch MTS drawn as one device of four fingers gave TOPP three drain strips and
+TOPN two, about 4 fF of imbalance, and a mid-scale offset of -0.06 LSB in ``cdac_mm``. MTS is
+now drawn as two halves of two fingers, turned against each other, which netgen merges into the
+schematic's one device.
+
+Script slips that LVS found in the CDAC
+---------------------------------------
+
+While the CDAC script was written, LVS found four slips before any simulation: the buffer loop
+reused the keepers' column variable, so the keeper gate line shorted TB to VCM; a sign error put
+the P array on the right, where its top-plate exit crossed the axis into TOPN; an off-by-one in
+the bit map left bit 6 without a column; and the top-plate line stopped 0.2 um short of its via
+stack, so every top plate floated. Each was mended in the script, and the layout matched on the
+next run.
