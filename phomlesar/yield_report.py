@@ -231,7 +231,7 @@ def report_rst(runs, offsets, limits, samples, date, command):
         "",
         paragraph(f"Made by ``make yield MC={samples}`` from the model runs of {date}. Each sample's figures come "
                   "from the model fed by block simulations of that corner and sample, on the extracted "
-                  "comparator and ``vcm_bias`` and on the CDAC schematic. Sample N is simulated with "
+                  "comparator, ``vcm_bias`` and CDAC. Sample N is simulated with "
                   "signoff's fixed seed N at every corner, so a sample number names the same mismatch draw "
                   "at each corner, and the model's own noise record is seeded by the sample and corner."),
         "",
