@@ -2,10 +2,13 @@ Runs outside CI
 ===============
 
 These runs are too long for CI or use corners that the specification's ranges allow but the
-locked corners leave out. Each was made on 2026-12-24 from this tree, with the comparator and
-``vcm_bias`` extracted from their layouts and the other leaves as schematics. Their configuration
-is ``benches/crossings.toml`` (the crossings and the steady-state deck) or
-``signoff/phomlesar.toml`` (``make corners``).
+locked corners leave out. The crossings, the steady state, the CDAC mismatch samples and the
+power over a sine were made on 2026-12-25 from this tree with every leaf extracted from its
+layout. The converter at the corners with the comparator offset samples (``make corners``) was
+made before the CDAC, the drivers and the bootstrapped switch were drawn, with only the
+comparator and ``vcm_bias`` extracted. Their configuration is ``benches/crossings.toml`` (the
+crossings and the steady-state deck), ``signoff/dac.toml`` (the CDAC samples) or
+``signoff/phomlesar.toml`` (the rest).
 
 Crossings of the ranges
 -----------------------
@@ -26,29 +29,34 @@ that the same benches feed in CI.
      - ff_hot_highrc
    * - tracking error, plus and minus full scale
      - at most 0.1 LSB
-     - 0.0111 LSB
+     - 0.0104 LSB
+     - 0.0015 LSB
      - 0.0010 LSB
-     - 0.0008 LSB
    * - thin-oxide stress at the sampling nets
      - at most 1.98 V
-     - 1.63 V
-     - 1.58 V
-     - 1.51 V
+     - 1.47 V
+     - 1.57 V
+     - 1.46 V
    * - boosted gate drive
      - at least 0.85 VDDA
-     - 1.413 V (0.87 VDDA)
-     - 1.443 V (0.89 VDDA)
-     - 1.779 V (0.90 VDDA)
+     - 1.408 V (0.869 VDDA)
+     - 1.436 V (0.886 VDDA)
+     - 1.774 V (0.896 VDDA)
+   * - MSB trial settling, 13 ns
+     - at most 0.1 LSB
+     - 0.0004 LSB
+     - 0.0026 LSB
+     - 0.0004 LSB
    * - top-plate switch resistance
      - at most 190 ohm
-     - 70 ohm
-     - 61 ohm
-     - 49 ohm
-   * - top-plate gain G
+     - 69 ohm
+     - 66 ohm
+     - 48 ohm
+   * - differential top-plate gain G
      - at least 0.99
-     - 0.9958
-     - 0.9953
-     - 0.9971
+     - 0.99071
+     - 0.99066
+     - 0.99343
    * - comparator noise sigma
      - 0.7 to 1.5 mV
      - 1.28 mV
@@ -71,9 +79,9 @@ that the same benches feed in CI.
      - 2.13 V
    * - reset length after power-up
      - at most 320 cycles
-     - 72
-     - 241
-     - 98
+     - 77
+     - 253
+     - 101
 
 Every block meets its rows at the three crossings except the node stress at ff_hot_highrc, which
 misses as it does at ff_cold and ff_hot, with VDDA at 1.98 V, and stays on the pending list. VCM
@@ -81,12 +89,15 @@ at ss_cold_lowrc is 0.931 V, 31 mV over the top of the range that the architectu
 because the low resistor corner raises the replica current and the 0.6/0.6 um replica, at about a
 fifth of the former W/L, needs a higher gate voltage for it. No row holds the VCM level, and at
 that crossing the comparator noise (0.81 mV), its decision (5.33 ns), the top-plate switch and the
-reset length (241 cycles) all meet their rows, so the excess is listed here and in the design
-review rather than mended. The first run on the redrawn core stopped at ss_cold_lowrc without a
-reset length, because the top plates still crept at the end of the 16 us power-up run (Design
-failures, top plates slow to reach VCM after the replica was resized). The table is from the run
-after the power-up bench was lengthened to 32 us. Earlier, the first crossing run found the
-boosted gate drive at 0.84 VDDA at ff_hot_low, which led to the 4 pF bootstrap capacitor.
+reset length (253 cycles) all meet their rows, so the excess is listed here and in the design
+review rather than mended. The differential top-plate gain keeps only 0.0007 above its limit at
+ss_cold_lowrc and ff_hot_low, as at ff_cold and ff_hot, the corners with low capacitors, where the
+MIM units are smallest against the wiring. The table is from ``make crossings`` of 2026-12-25
+with every leaf extracted (1 min 39 s of wall time on 8 cores). An earlier run on the redrawn
+core stopped at ss_cold_lowrc without a reset length, because the top plates still crept at the
+end of the 16 us power-up run (Design failures, top plates slow to reach VCM after the replica
+was resized), and the first crossing run of all found the boosted gate drive at 0.84 VDDA at
+ff_hot_low, which led to the 4 pF bootstrap capacitor.
 
 Steady state
 ------------
