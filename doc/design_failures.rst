@@ -540,3 +540,21 @@ the P array on the right, where its top-plate exit crossed the axis into TOPN; a
 the bit map left bit 6 without a column; and the top-plate line stopped 0.2 um short of its via
 stack, so every top plate floated. Each was mended in the script, and the layout matched on the
 next run.
+
+Model agreement lost to the estimated top-plate coupling
+--------------------------------------------------------
+
+The first clean-clone ``.ci/run`` with every leaf extracted missed model_agreement: at
+vdiff = -0.578 V the transistors gave D = 300 and k = 0 at tt, ff_cold and ff_hot, where the
+model gave k = 18, a gap of 1.375 LSB, and at 0.3526 V they gave D = 641 where the model gave
+640. The first estimate in ``spice/routes.spice`` coupled each top plate to the gate nets of its
+bit 9 driver slice with 1 fF each. Those nets sit at VDDA and VSSA while the drivers are off and
+then follow the MSB, so they put about 0.085 LSB on the held residue with the sign of the MSB,
+which the model's CDAC weights (from ``cdac_mm``, without the drivers) do not hold. With the
+boosted-gate coupling (3.6 fF, about 0.05 LSB at -0.578 V) it outweighed the 0.117 LSB residue
+of that level. Magic's extraction of the drivers and one bootstrapped switch placed 1 um below the
+arrays found no coupling from either top plate to those nets, because the top plates leave the
+array at its far edge. The driver gate allowance is now 0.1 fF, the 3.6 fF of the boosted gates
+stays, and both levels give a gap of 0 at tt and ff_hot (``signoff sim signoff/phomlesar.toml
+convert --corner tt,ff_hot`` at both levels, 2026-12-25). The macro must therefore keep the
+top-plate routes clear of the driver slices.

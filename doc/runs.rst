@@ -105,7 +105,8 @@ Steady state
 ``make steady`` runs ``benches/steady.sp`` at tt and ss_cold with the input at 1.3024 V
 (``signoff sim benches/crossings.toml steady --corner tt,ss_cold --at vdiff=1.3024``): twelve
 conversions in a row after reset, each printing its code and its held common mode against VCM at
-rest. The run took 9 min 57 s of wall time for both corners.
+rest. With every leaf extracted the run took 16 min 40 s of wall time for both corners, against
+9 min 57 s with only the comparator and ``vcm_bias`` extracted, part of it beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -120,29 +121,29 @@ rest. The run took 9 min 57 s of wall time for both corners.
      - 10
      - 12
    * - tt, held common mode, mV
-     - -1.22
-     - -0.49
-     - 0.07
-     - 0.49
-     - 1.07
-     - 1.41
-     - 1.60
-     - 1.72
+     - -1.04
+     - -0.29
+     - 0.28
+     - 0.73
+     - 1.34
+     - 1.70
+     - 1.91
+     - 2.05
    * - ss_cold, held common mode, mV
-     - -0.94
-     - -0.71
-     - -0.53
-     - -0.39
-     - -0.19
-     - -0.06
-     - 0.03
-     - 0.07
+     - -0.70
+     - -0.44
+     - -0.24
+     - -0.08
+     - 0.15
+     - 0.29
+     - 0.39
+     - 0.44
 
-Every frame gave code 988 at both corners. At tt each frame's step is about 0.77 times the last,
-a time constant of 3.8 frames, so the twelve frames span about three of them, and the geometric
-tail puts the settled value near 1.9 mV (about 0.1 mV at ss_cold). The second frame lies within
-2.4 mV (tt) and 0.9 mV (ss_cold) of the settled held common mode, against the 20 mV of its row,
-and gives the same code, so the second frame of ``convert`` stands for steady state.
+Every frame gave code 988 at both corners. At tt each frame's step is about 0.8 times the last,
+so the twelve frames span about three time constants, and the geometric tail puts the settled
+value near 2.3 mV (about 0.6 mV at ss_cold). The second frame lies within 2.6 mV (tt) and 1.0 mV
+(ss_cold) of the settled held common mode, against the 20 mV of its row, and gives the same
+code, so the second frame of ``convert`` stands for steady state.
 
 Corners with mismatch
 ---------------------
@@ -186,21 +187,33 @@ level and corner pairs (model gap 0 LSB).
    * - comparator input offset, sigma
      - 15.11 mV (largest 25.6 mV)
      - 12.94 mV (largest 25.6 mV)
-   * - CDAC mid-scale offset, sigma
+   * - CDAC mid-scale offset, sigma, schematic
      - 0.015 LSB
      - 0.019 LSB (largest 0.052 LSB)
-   * - CDAC DNL from the unit weights, largest
+   * - CDAC mid-scale offset, sigma, extracted arrays
+     - 0.013 LSB (largest 0.025 LSB)
+     - 0.018 LSB (largest 0.048 LSB)
+   * - CDAC DNL from the unit weights, largest, schematic
      - 0.059 LSB
      - 0.105 LSB
-   * - CDAC INL from the unit weights, largest
+   * - CDAC DNL from the unit weights, largest, extracted arrays
+     - 0.052 LSB
+     - 0.093 LSB
+   * - CDAC INL from the unit weights, largest, schematic
      - 0.046 LSB
      - 0.066 LSB
+   * - CDAC INL from the unit weights, largest, extracted arrays
+     - 0.052 LSB
+     - 0.069 LSB
 
 The sigmas are sample standard deviations, the figures that the rows comparator_offset and
 cdac_offset print. The first ten samples are those of CI, so the 10-sample figures are also those
 of the ``signoff run``. The comparator offset is that of the extracted core, with ``vcm_bias``
-extracted too, and the CDAC is a schematic. The former core, with a 0.7/0.15 um input pair, gave
-40.1 mV over 10 samples and 52.4 mV over 40 (largest 123 mV).
+extracted too. The CDAC rows on the schematic come from ``make corners``, and those on the
+extracted arrays from ``signoff sim signoff/dac.toml cdac_mm --samples 40`` on 2026-12-25 (12 s
+of wall time). The extracted netlist orders its units differently, so the same seed does not
+draw the same units in both. The former core, with a 0.7/0.15 um input pair, gave 40.1 mV over
+10 samples and 52.4 mV over 40 (largest 123 mV).
 
 Power over a sine
 -----------------

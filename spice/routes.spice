@@ -56,13 +56,14 @@ csn1 BPN1 VSSA 5f
 csn0 BPN0 VSSA 5f
 .ends plate_routes
 
-* a top plate passes its own side's boosted gate (3.6 fF, falling by VIN + VDDA after the top
-* plates open) and the gate nets of its bit 9 driver slice (1 fF each)
+* a top plate beside its own side's boosted gate, which falls by VIN + VDDA after the top plates
+* open, and the gate nets of its bit 9 driver slice, which swing with the MSB. extracted side by
+* side, 1 um apart, the leaves show no coupling, so these allow for the macro's routes
 .subckt top_coupling TOPP TOPN GP GN GPP9 GNP9 GPN9 GNN9
 ccgp TOPP GP 3.6f
 ccgn TOPN GN 3.6f
-ccpp TOPP GPP9 1f
-ccpn TOPP GNP9 1f
-ccnp TOPN GPN9 1f
-ccnn TOPN GNN9 1f
+ccpp TOPP GPP9 0.1f
+ccpn TOPP GNP9 0.1f
+ccnp TOPN GPN9 0.1f
+ccnn TOPN GNN9 0.1f
 .ends top_coupling
