@@ -7,7 +7,8 @@ from waveforms of the ``convert`` deck over one and three frames (R3-1 to R3-10)
 converter was reviewed from its netlists, its benches, the extracted comparator and a clean-clone
 ``.ci/run``, with the model bench run outside CI at 40 mismatch samples (R4-1 to R4-5), and the
 repair plan that followed was read once more against the kit's matching constants (R4-6 to
-R4-10). Each finding below gives the failing case, its severity, the fix and the bench, row or
+R4-10). The plan to draw the remaining leaves was read before they were drawn (R5-1 to R5-5).
+Each finding below gives the failing case, its severity, the fix and the bench, row or
 test that covers it, with its latest result. No limit was eased.
 
 Run C is the ``signoff run`` of ``signoff/phomlesar.toml`` and ``signoff/comparator.toml`` that
@@ -331,6 +332,72 @@ rows give the figures of two runs:
      - Phases are named by evaluation index modulo 8 as in R4-4, and the deck keeps its level
        of 5.75 LSB so that no trial is a tie.
      - ``psrr``, row supply_rejection at every corner. Run D: 0 LSB at every corner and phase.
+   * - R5-1
+     - With the CDAC's layout listed, every bench simulates its extraction, so the two CDAC
+       faults, which patched only the generator or the sheet, would pass unseen, and the fault
+       that must move a figure of the model would be gone.
+     - high
+     - Both faults now patch ``design/cdac_array.py`` and ``layout/cdac.tcl`` alike, the same
+       slip in both views, so that LVS still matches and the circuit is wrong: the keepers' gate
+       on TN, and the P-side bottom plates of bits 1 and 0 swapped. Each rebuilds the netlists
+       and the layout in the configuration that holds its row.
+     - Faults keeper_gate_inverted (``signoff/dac.toml``, row top_plate_gain) and
+       cdac_lsb_labels_swapped (``signoff/phomlesar.toml``, row estimator_gain). Run F: the
+       keeper fault is caught, and by hand on a copy it reads G = 0.861 with LVS matching. Run G:
+       both faults are caught.
+   * - R5-2
+     - A kind-analog row whose bench simulates an undrawn cell is met only on the schematic, and
+       a configuration for each new leaf would take the 2048-unit array through DRC, LVS and
+       extraction three times.
+     - medium
+     - One configuration of kind analog, ``signoff/dac.toml``, lists the three new leaves with
+       the comparator and ``vcm_bias``. It holds the locked cdac_offset row and the project's own
+       rows on each new leaf: topplate_switch and top_plate_gain on the CDAC, msb_settling on
+       the drivers, and tracking_error, boosted_gate_drive and thin_oxide_stress on the
+       bootstrapped switch. ``signoff/phomlesar.toml`` lists the same layouts.
+     - Run F: SIGNOFF PASS in 72 s of wall time on 8 cores, DRC and LVS clean on all five
+       cells. One two-frame ``convert`` with every leaf extracted took 219 s of CPU time at tt
+       (vdiff = 1.3024), against 181 s on the same tree with the three new leaves as schematics,
+       over the 3 CPU-minutes of the budget. Run G took 41 min 8 s of wall time, of which
+       ``make test`` took 2465 s, over the 30 minutes that CI aims at and inside its 120.
+   * - R5-3
+     - The routes between leaves were part of the leaf schematics, and no row saw a top plate's
+       coupling to another leaf's nets: 3.6 fF from a boosted gate falling by VIN + VDDA onto one
+       floating top plate is 0.57 mV.
+     - medium
+     - ``spice/routes.spice`` holds the estimates until the macro is extracted: 30 fF from each
+       top plate to the comparator, 20 fF (bits 9 to 7) or 5 fF from each bottom plate to its
+       driver slice and again to its sampling segment, 3.6 fF from each top plate to its own
+       side's boosted gate and 1 fF to each gate of its MSB driver slice. ``phomlesar`` and the
+       leaf benches instantiate them.
+     - ``convert``, rows conversion, conversion_typ, model_agreement and held_common_mode.
+       Run G: code error at most 0.60 LSB, model gap 0 LSB at all 40 level and corner pairs,
+       held common mode within 2.53 mV. With 1 fF to each MSB driver gate the first clean-clone
+       run missed model_agreement (Design failures, model agreement lost to the estimated
+       top-plate coupling).
+   * - R5-4
+     - Eleven equal branches of the boosted gate along a 140 um edge would add about 131 fF to G
+       and take the drive from 0.872 VDDA to about 0.85 at the fast, hot, low-supply crossing.
+     - medium
+     - The segments stand on one gate line of about 29 um beside the bootstrap plate, and the
+       extracted G is compared with the schematic's 20 fF. It reads 30.6 fF, of which about
+       17 fF is the coupling of the gate fingers to the segments' own strips.
+     - Own row boosted_gate_drive (at least 0.85 VDDA at plus and minus full scale). Run F:
+       0.8728 VDDA at worst (ff_hot), against 0.8734 on the former schematic. At the fast, hot,
+       low-supply crossing it reads 0.8689 VDDA (``signoff sim`` of ``bootswitch`` on
+       2026-12-25).
+   * - R5-5
+     - ``topplate`` drove all 22 bottom plates from one source, so the capacitance between TOPP
+       and TOPN carried no charge, and the row would pass after the differential gain fell
+       under 0.99.
+     - medium
+     - ``topplate`` now steps the P bottom plates up and the N bottom plates down by 50 mV each,
+       and top_plate_gain is the differential step of the top plates over the 100 mV. The two
+       top-plate lines meet only inside the shorting switch.
+     - Row top_plate_gain. Run F: 0.99071 at worst (ff_hot), 0.9934 at the slow corners. The
+       extracted capacitance between TOPP and TOPN is 2.73 fF. Magic counts about 4.2 % of every
+       MIM plate twice (Design failures, Boosted gate wiring after extraction), and without that
+       excess the worst G would be about 0.9903, so the margin is thin.
 
 The review left one budget open, the CPU time of one converter transient. One two-frame
 conversion took 103 s of CPU time at tt and 95 s at ss_cold (``signoff sim`` of ``convert`` at
@@ -347,7 +414,15 @@ run D) took 24 min 13 s of wall time on 8 cores. It ended with SIGNOFF PASS for 
 one open row is comparator_node_stress.
 
 The plan to draw the CDAC, the drivers and the bootstrapped switch was reviewed as well (R5-1 to
-R5-5): the CDAC's planted faults on a listed layout, one row on each new leaf, the routes between
-leaves, the boosted-gate wiring and a differential top-plate gain. None of these leaves is drawn
-yet, so no bench or row covers these findings. Each leaf and the configuration that will sign
-them off stand as open items in the pending list, and the fixes apply when they are drawn.
+R5-5), and the leaves were then drawn. Run F is the ``signoff run`` of ``signoff/dac.toml`` from
+this tree on 2026-12-25, with every leaf extracted. Run G is the ``signoff run`` of the three
+configurations that ``.ci/run`` made on a clean clone of the same tree later that day, and run Z
+is ``make yield MC=40`` on the same day, in which all 200 samples hold 60 dB of SNDR (worst
+61.97 dB, ff_hot sample 26) and 5 dB of estimator gain (worst 6.72 dB). On the rows of
+``signoff/dac.toml`` run G gave run F's figures except msb_settling, 0.0040 against 0.0037 LSB,
+because the allowance for the coupling of the top plates to the MSB driver gates changed between
+the two runs. Run G ended with SIGNOFF PASS for the comparator and the drawn leaves, and SIGNOFF
+OPEN for the converter, whose one open row is comparator_node_stress. Its converter rows differ
+from run D as follows: the reset length is 246 cycles at ss_cold (238 before), the power at
+negative full scale 101.2 uW (87.5 uW), the held common mode at most 2.53 mV, and the code
+errors, the model gap and the comparator rows are unchanged.

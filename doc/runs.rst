@@ -220,6 +220,13 @@ Power over a sine
 
 ``make sine_power`` converts the eight distinct levels of a -1 dBFS sine sampled at the midpoints
 of sixteen equal phase steps (plus and minus 0.2434, 0.6932, 1.0375 and 1.2238 V), each with the
-``power`` bench at tt, and averages them. On the redrawn core the converter draws 76.7 uW,
-25.9 uW from VDDA and 50.8 uW from VREF, against 87.5 uW at negative full scale (row power,
-run D of the design review).
+``power`` bench at tt, and averages them. With every leaf extracted the converter draws
+88.98 uW, 31.11 uW from VDDA and 57.87 uW from VREF (run of 2026-12-25, 4 min 6 s of wall time),
+against 101.2 uW at negative full scale (row power, run G of the design review). On the redrawn
+core with the other leaves as schematics it drew 76.7 uW over the sine and 87.5 uW at negative full
+scale. The extracted bottom plates carry about 1.4 pF of wiring a side against the 0.33 pF that
+the CDAC schematic estimated, the small bits most of all (46 fF on a one-unit group), and Magic
+counts about 4.2 % of every MIM plate twice, so the charge drawn from VREF rises with both, while
+the extracted drivers and switches add to the switched capacitance on VDDA. The total stays under
+the 150 uW of the specification, and at negative full scale it stands 1.2 uW over the 100 uW that
+the architecture set as its design target.

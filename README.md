@@ -57,28 +57,29 @@ every row with its minimum, typical and maximum. The headline rows are:
 
 | row | limit | result | corners | source, run |
 |---|---|---|---|---|
-| conversion, code error of eight DC inputs | at most 2 LSB | 0.60 LSB | all five | transistors, run D |
-| conversion at typical | at most 1 LSB | 0.60 LSB | tt | transistors, run D |
-| model agreement on the eight DC codes | at most 1 LSB | 0 LSB | all five | model against transistors, run D |
-| SNDR at -1 dBFS | at least 60 dB | 61.99 dB, worst of 200 samples | all five, 40 samples each | model, run Y |
-| estimator gain | at least 5 dB | 6.76 dB, worst of 200 samples | all five, 40 samples each | model, run Y |
-| SNDR at typical (stretch) | at least 64 dB | 64.77 dB, worst of 40 samples | tt | model, run Y |
-| comparator noise sigma | 0.7 to 1.5 mV | 0.74 (ss_cold) to 1.29 mV (ff_hot) | all five | extracted comparator, `.noise` estimate, run D |
-| comparator decision at 1.4 mV | at most 10 ns | 5.98 ns | ss_cold | extracted comparator, run D |
-| comparator offset before trim, sigma of 40 samples | at most 21 mV | 12.94 mV | tt | extracted comparator, run D |
-| VCM spread, sigma of 40 samples | at most 10 mV | 7.68 mV | all five | extracted `vcm_bias`, run D |
-| supply rejection, mid-scale code shift | at most 1 LSB | 0 LSB at every phase | all five | transistors, run D |
-| power from VDDA and VREF | at most 150 uW | 87.5 uW at negative full scale | tt | transistors, run D |
-| comparator node stress | at most 1.98 V | 2.13 V (open) | ff_cold | extracted comparator, run D |
+| conversion, code error of eight DC inputs | at most 2 LSB | 0.60 LSB | all five | transistors, every leaf extracted, run G |
+| conversion at typical | at most 1 LSB | 0.60 LSB | tt | transistors, every leaf extracted, run G |
+| model agreement on the eight DC codes | at most 1 LSB | 0 LSB | all five | model against transistors, run G |
+| SNDR at -1 dBFS | at least 60 dB | 61.97 dB, worst of 200 samples | all five, 40 samples each | model, run Z |
+| estimator gain | at least 5 dB | 6.72 dB, worst of 200 samples | all five, 40 samples each | model, run Z |
+| SNDR at typical (stretch) | at least 64 dB | 64.72 dB, worst of 40 samples | tt | model, run Z |
+| comparator noise sigma | 0.7 to 1.5 mV | 0.74 (ss_cold) to 1.29 mV (ff_hot) | all five | extracted comparator, `.noise` estimate, run G |
+| comparator decision at 1.4 mV | at most 10 ns | 5.98 ns | ss_cold | extracted comparator, run G |
+| comparator offset before trim, sigma of 40 samples | at most 21 mV | 12.94 mV | tt | extracted comparator, run G |
+| VCM spread, sigma of 40 samples | at most 10 mV | 7.68 mV | all five | extracted `vcm_bias`, run G |
+| supply rejection, mid-scale code shift | at most 1 LSB | 0 LSB at every phase | all five | transistors, run G |
+| power from VDDA and VREF | at most 150 uW | 101.2 uW at negative full scale | tt | transistors, run G |
+| differential top-plate gain | at least 0.99 | 0.9907 | ff_cold, ff_hot | extracted CDAC, run G |
+| MSB trial settling in 13 ns | at most 0.1 LSB | 0.004 LSB | all five | extracted drivers and CDAC, run G |
+| boosted gate drive | at least 0.85 VDDA | 0.873 VDDA | ff_hot | extracted bootstrapped switch, run G |
+| comparator node stress | at most 1.98 V | 2.13 V (open) | ff_cold | extracted comparator, run G |
 
-Run D is the `signoff run` of both configurations from this tree on 2026-12-25, with the
-comparator and `vcm_bias` extracted from their layouts and the other leaves as schematics; run Y
-is `make yield MC=40` on the same day (Yield over mismatch). Run E, the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of the same tree later that day, gave the
-same figures, and the datasheet is generated from it. The transistor runs are noiseless,
-because ngspice devices are silent in transient, so noise is judged by the model, which takes
-each corner's CDAC steps and comparator offset, memory and noise from block simulations at that
-corner and sample.
+Run G is the `signoff run` of the three configurations that `.ci/run` made on a clean clone of
+this tree on 2026-12-25, with every leaf extracted from its layout, and the datasheet is generated
+from it. Run Z is `make yield MC=40` from the same tree on the same day (Yield over mismatch).
+The transistor runs are noiseless, because ngspice devices are silent in transient, so noise is
+judged by the model, which takes each corner's CDAC steps and comparator offset, memory and noise
+from block simulations at that corner and sample.
 
 ## Operation
 
