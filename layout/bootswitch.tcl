@@ -3,23 +3,7 @@ begin bootswitch
 
 # a thick-oxide device with upright fingers and its channel centred on x y
 proc transistor {name model w l nf x y top bottom} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name \
-        w $w l $l nf $nf guard 0 topc $top botc $bottom
-    set cell [instance list celldef $name]
-
-    load $cell
-    select top cell
-    lassign [box values] lx ly ux uy
-    select clear
-    select area [dict get {nfet_g5v0d10v5 mvnmos pfet_g5v0d10v5 mvpmos} $model]
-    lassign [select bbox] c1 c2 c3 c4
-    select clear
-    load $::top
-
-    select cell $name
-    move to [expr {[grid $x] - (($c1 + $c3) / 2 - $lx)}] [expr {[grid $y] - (($c2 + $c4) / 2 - $ly)}]
-    select clear
+    place $name $model $x $y w $w l $l nf $nf guard 0 topc $top botc $bottom
     set ::size($name) [list $x $y $w $l $nf $model]
 }
 

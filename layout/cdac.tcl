@@ -6,29 +6,16 @@ begin cdac
 # without gate contacts sits closer to the channel than one with them
 proc fet {name model x y w nf top bottom} {
     set l [expr {[string match *lvt $model] ? 1 : 0.5}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name \
-        w $w l $l nf $nf guard 1 topc $top botc $bottom
-    set cell [instance list celldef $name]
+    lassign [place $name $model $x $y w $w l $l nf $nf guard 1 topc $top botc $bottom] dx dy
 
-    load $cell
+    load [instance list celldef $name]
     select top cell
-    lassign [box values] lx ly ux uy
-    select clear
-    select area [dict get {nfet_g5v0d10v5 mvnmos pfet_g5v0d10v5 mvpmos nfet_01v8_lvt nmoslvt} $model]
-    lassign [select bbox] c1 c2 c3 c4
     select clear
     select area [dict get {nfet_g5v0d10v5 mvpsubdiffcont pfet_g5v0d10v5 mvnsubdiffcont
         nfet_01v8_lvt psubdiffcont} $model]
     lassign [select bbox] t1 t2 t3 t4
     select clear
     load $::top
-
-    set dx [expr {[grid $x] - ($c1 + $c3) / 2}]
-    set dy [expr {[grid $y] - ($c2 + $c4) / 2}]
-    select cell $name
-    move to [expr {$lx + $dx}] [expr {$ly + $dy}]
-    select clear
     set ::ring($name) [lmap v [list [expr {$t1 + $dx}] [expr {$t2 + $dy}] [expr {$t3 + $dx}] [expr {$t4 + $dy}]] {
         expr {$v / 200.0}
     }]

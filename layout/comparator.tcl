@@ -28,12 +28,7 @@ proc mirror {command args} {
 proc rail {kind x1 x2 y {tap 1}} {
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     if {!$tap} return
-    set t1 [expr {$x1 + 0.25}]
-    set t2 [expr {$x2 - 0.25}]
-    rect ${kind}sd $t1 [expr {$y - 0.19}] $t2 [expr {$y + 0.19}]
-    rect locali [expr {$t1 + 0.04}] [expr {$y - 0.085}] [expr {$t2 - 0.04}] [expr {$y + 0.085}]
-    lappend ::cuts [list ${kind}sc [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
-    lappend ::cuts [list mcon [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
+    tap_strip $kind [expr {$x1 + 0.25}] [expr {$x2 - 0.25}] $y
 }
 
 # clock gate and buffers: enb = not en, clkg = nor(clk, enb), clkb = not clkg, clkc = not clkb

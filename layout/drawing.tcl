@@ -91,6 +91,41 @@ proc device {name model w l x y top bottom {turn 0}} {
     select clear
 }
 
+# substrate (p) or well (n) tap from x1 to x2 centred on y, contacted up to metal1
+proc tap_strip {kind x1 x2 y} {
+    rect ${kind}sd $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    lappend ::cuts [list ${kind}sc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]]
+    lappend ::cuts [list mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]]
+}
+
+# channel layer of each kit device, whose middle places it
+set channel {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos pfet_01v8_lvt pmoslvt
+    nfet_g5v0d10v5 mvnmos pfet_g5v0d10v5 mvpmos}
+
+# a kit device made with the generator's arguments and moved so that the middle of its
+# channel lies on x y; returns the move in internal units
+proc place {name model x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] lx ly
+    select clear
+    select area [dict get $::channel $model]
+    lassign [select bbox] c1 c2 c3 c4
+    select clear
+    load $::top
+
+    set dx [expr {[grid $x] - ($c1 + $c3) / 2}]
+    set dy [expr {[grid $y] - ($c2 + $c4) / 2}]
+    select cell $name
+    move to [expr {$lx + $dx}] [expr {$ly + $dy}]
+    select clear
+    return [list $dx $dy]
+}
+
 proc paint_cuts {} {
     foreach cut $::cuts {
         lassign $cut layer x1 y1 x2 y2

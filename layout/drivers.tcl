@@ -430,12 +430,7 @@ proc rail {kind x1 x2 y half {strap 1}} {
         lappend ::cuts [list via1 [expr {$x1 + 0.2}] [expr {$y - $half + 0.1}] [expr {$x2 - 0.2}] [expr {$y + $half - 0.1}]]
     }
     if {$kind eq ""} return
-    set first [expr {$x1 + 0.25}]
-    set last [expr {$x2 - 0.25}]
-    rect ${kind}sd $first [expr {$y - 0.19}] $last [expr {$y + 0.19}]
-    rect locali [expr {$first + 0.04}] [expr {$y - 0.085}] [expr {$last - 0.04}] [expr {$y + 0.085}]
-    lappend ::cuts [list ${kind}sc [expr {$first + 0.12}] [expr {$y - 0.085}] [expr {$last - 0.12}] [expr {$y + 0.085}]]
-    lappend ::cuts [list mcon [expr {$first + 0.12}] [expr {$y - 0.085}] [expr {$last - 0.12}] [expr {$y + 0.085}]]
+    tap_strip $kind [expr {$x1 + 0.25}] [expr {$x2 - 0.25}] $y
 }
 
 rect nwell $left 0.67 $right 9.05

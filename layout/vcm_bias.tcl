@@ -10,12 +10,7 @@ proc mcon {x y} {
 # substrate tap under a 0.5 um metal1 rail centred on y
 proc rail {x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    set t1 [expr {$x1 + 0.25}]
-    set t2 [expr {$x2 - 0.25}]
-    rect psd $t1 [expr {$y - 0.19}] $t2 [expr {$y + 0.19}]
-    rect locali [expr {$t1 + 0.04}] [expr {$y - 0.085}] [expr {$t2 - 0.04}] [expr {$y + 0.085}]
-    lappend ::cuts [list psc [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
-    lappend ::cuts [list mcon [expr {$t1 + 0.12}] [expr {$y - 0.085}] [expr {$t2 - 0.12}] [expr {$y + 0.085}]]
+    tap_strip p [expr {$x1 + 0.25}] [expr {$x2 - 0.25}] $y
 }
 
 # a resistor or capacitor generator's cell centred on x y, turned clockwise by
