@@ -6,54 +6,32 @@ cwtp TOPP VSSA 30f
 cwtn TOPN VSSA 30f
 .ends top_routes
 
-* each bottom plate's strap to its driver slice and to its sampling segment: 20 fF for the wide
-* straps of bits 9 to 7, 5 fF for the rest
+* each bottom plate's strap to its driver slice and to its sampling segment, 20 fF a route on
+* the wide straps of bits 9 to 7 and 5 fF on the rest
 .subckt plate_routes BPP10 BPP9 BPP8 BPP7 BPP6 BPP5 BPP4 BPP3 BPP2 BPP1 BPP0
 + BPN10 BPN9 BPN8 BPN7 BPN6 BPN5 BPN4 BPN3 BPN2 BPN1 BPN0 VSSA
-cdp10 BPP10 VSSA 5f
-cdp9 BPP9 VSSA 20f
-cdp8 BPP8 VSSA 20f
-cdp7 BPP7 VSSA 20f
-cdp6 BPP6 VSSA 5f
-cdp5 BPP5 VSSA 5f
-cdp4 BPP4 VSSA 5f
-cdp3 BPP3 VSSA 5f
-cdp2 BPP2 VSSA 5f
-cdp1 BPP1 VSSA 5f
-cdp0 BPP0 VSSA 5f
-cdn10 BPN10 VSSA 5f
-cdn9 BPN9 VSSA 20f
-cdn8 BPN8 VSSA 20f
-cdn7 BPN7 VSSA 20f
-cdn6 BPN6 VSSA 5f
-cdn5 BPN5 VSSA 5f
-cdn4 BPN4 VSSA 5f
-cdn3 BPN3 VSSA 5f
-cdn2 BPN2 VSSA 5f
-cdn1 BPN1 VSSA 5f
-cdn0 BPN0 VSSA 5f
-csp10 BPP10 VSSA 5f
-csp9 BPP9 VSSA 20f
-csp8 BPP8 VSSA 20f
-csp7 BPP7 VSSA 20f
-csp6 BPP6 VSSA 5f
-csp5 BPP5 VSSA 5f
-csp4 BPP4 VSSA 5f
-csp3 BPP3 VSSA 5f
-csp2 BPP2 VSSA 5f
-csp1 BPP1 VSSA 5f
-csp0 BPP0 VSSA 5f
-csn10 BPN10 VSSA 5f
-csn9 BPN9 VSSA 20f
-csn8 BPN8 VSSA 20f
-csn7 BPN7 VSSA 20f
-csn6 BPN6 VSSA 5f
-csn5 BPN5 VSSA 5f
-csn4 BPN4 VSSA 5f
-csn3 BPN3 VSSA 5f
-csn2 BPN2 VSSA 5f
-csn1 BPN1 VSSA 5f
-csn0 BPN0 VSSA 5f
+cp10 BPP10 VSSA 10f
+cp9 BPP9 VSSA 40f
+cp8 BPP8 VSSA 40f
+cp7 BPP7 VSSA 40f
+cp6 BPP6 VSSA 10f
+cp5 BPP5 VSSA 10f
+cp4 BPP4 VSSA 10f
+cp3 BPP3 VSSA 10f
+cp2 BPP2 VSSA 10f
+cp1 BPP1 VSSA 10f
+cp0 BPP0 VSSA 10f
+cn10 BPN10 VSSA 10f
+cn9 BPN9 VSSA 40f
+cn8 BPN8 VSSA 40f
+cn7 BPN7 VSSA 40f
+cn6 BPN6 VSSA 10f
+cn5 BPN5 VSSA 10f
+cn4 BPN4 VSSA 10f
+cn3 BPN3 VSSA 10f
+cn2 BPN2 VSSA 10f
+cn1 BPN1 VSSA 10f
+cn0 BPN0 VSSA 10f
 .ends plate_routes
 
 * a top plate beside its own side's boosted gate, which falls by VIN + VDDA after the top plates
