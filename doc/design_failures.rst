@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while building phomlesar, with its cause and fix. Each figure comes from a run
-of the named bench at the named corner, made on 2026-12-24 while the block was built and not
-kept; the runs are on the schematics, except where an entry names an extracted layout. The
+of the named bench at the named corner, made on 2026-12-24 or, for the CDAC, the drivers and the
+bootstrapped switch, on 2026-12-25, while the block was built and not kept; the runs are on the
+schematics, except where an entry names an extracted layout. The
 current figures are those of run C (Design review) and of Runs outside CI.
 
 Comparator decisions that depended on the last one
@@ -511,7 +512,8 @@ alternates between 4.1 and 4.5 um.
 CDAC top-plate parasitic and uneven bit weights
 -----------------------------------------------
 
-The first drawn array joined the top plates with metal4 lines along the rows, which gave each
+Figures here are from the extracted ``cdac`` at tt (``topplate`` and ``cdac_mm``). The first
+drawn array joined the top plates with metal4 lines along the rows, which gave each
 top plate 111 fF to VSSA from their fringe over the gaps. The next cut crossed the lines over
 the bottom-plate straps, which coupled each crossing into whatever strap lay below: bit 5 came
 out 0.07 unit low, bit 9 0.06 unit low, and the DNL about 0.13 LSB. A top-plate line placed
@@ -527,7 +529,8 @@ Offset from the shorting switch's drains
 ----------------------------------------
 
 The shorting switch MTS drawn as one device of four fingers gave TOPP three drain strips and
-TOPN two, about 4 fF of imbalance, and a mid-scale offset of -0.06 LSB in ``cdac_mm``. MTS is
+TOPN two, about 4 fF of imbalance, and a mid-scale offset of -0.06 LSB in ``cdac_mm`` on the
+extracted array at tt. MTS is
 now drawn as two halves of two fingers, turned against each other, which netgen merges into the
 schematic's one device.
 
