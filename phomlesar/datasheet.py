@@ -44,7 +44,7 @@ WORDS = {
     "conversion": "Code error of eight DC inputs, worse of two frames",
     "conversion_typ": "Code error of eight DC inputs at typical",
     "model_agreement": "Model against transistors on the eight DC codes",
-    "comparator_noise": "Comparator input-referred noise, sigma (.noise estimate)",
+    "comparator_noise": "Comparator input-referred noise, sigma, .noise density over the integration window",
     "comparator_decision": "Comparator decision time at 1.4 mV overdrive",
     "supply_rejection": "Mid-scale code shift under 30 mVpp, 2 MHz supply ripple",
     "power": "Power from VDDA and VREF at 1 MS/s, negative full scale",
@@ -774,8 +774,11 @@ def write(args):
                   "row is run at. Typ is the figure at tt, the mean over its samples and the worst of its "
                   "conditions where it has several, and is left blank for a row that is not run at tt. The "
                   "transistor runs are noiseless, because ngspice devices are silent in transient, so noise is "
-                  "judged by the model, and the comparator noise is an estimate from .noise. The netlist "
-                  "column says whether a figure comes from the model, the schematic or the extracted layout."),
+                  "judged by the model, and the comparator noise is an estimate from .noise: the "
+                  "input-referred density at the latch's balance point, weighted by sinc^2(pi f T) over the "
+                  "integration window T of a transient at the same corner, from 1 MHz up. Noise below 1 MHz "
+                  "is common to one conversion's repeats and is given apart. The netlist column says whether "
+                  "a figure comes from the model, the schematic or the extracted layout."),
         "",
         *heading("Converter", "^"),
         characteristics_table(converter),
